@@ -1,0 +1,133 @@
+mod cells;
+mod devices;
+mod layers;
+mod lef;
+mod rails;
+mod rules;
+mod slice;
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, ExitCode};
+
+use clap::{Parser, Subcommand};
+use geom::Library;
+
+#[derive(Parser)]
+#[command(name = "slicecount", about = "MCML cells for IHP SG13G2: layout, extraction and abstracts")]
+struct Cli {
+    #[command(subcommand)]
+    command: Action,
+}
+
+#[derive(Subcommand)]
+enum Action {
+    /// Write build/gds/NAME.gds and its manifest
+    Cell {
+        name: String,
+        #[arg(long, default_value = "build/gds")]
+        out: PathBuf,
+    },
+    /// Match layout and schematic through `signoff extract`, writing build/extracted/NAME.spice
+    Lvs {
+        name: String,
+        #[arg(long, default_value = "signoff/cml.toml")]
+        config: PathBuf,
+    },
+    /// Write the LEF abstract of a cell into build/lef
+    Abstract {
+        name: String,
+        #[arg(long, default_value = "build/lef")]
+        out: PathBuf,
+    },
+    /// List the cells this build can draw
+    List,
+}
+
+fn library_of(name: &str) -> Result<(Library, Vec<lef::Port>), String> {
+    let design = cells::build(name).ok_or_else(|| {
+        format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", "))
+    })?;
+    let mut library = Library::new("slicecount");
+    library.add(design.cell);
+    Ok((library, design.ports))
+}
+
+fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    std::fs::write(path, bytes).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn cell(name: &str, out: &Path) -> Result<(), String> {
+    let (library, _) = library_of(name)?;
+    let mut bytes = Vec::new();
+    library.write_gds(&mut bytes).map_err(|e| e.to_string())?;
+    write(&out.join(format!("{name}.gds")), &bytes)?;
+    let top = library.cell(name).expect("the cell just built");
+    write(&out.join(format!("{name}.manifest.json")), lef::manifest(top, &library).as_bytes())
+}
+
+fn abstract_view(name: &str, out: &Path) -> Result<(), String> {
+    let (library, ports) = library_of(name)?;
+    let top = library.cell(name).expect("the cell just built");
+    let text = lef::write_lef(top, &library, &ports)?;
+    write(&out.join(format!("{name}.lef")), text.as_bytes())
+}
+
+fn on_path(tool: &str) -> bool {
+    std::env::var_os("PATH")
+        .map(|paths| std::env::split_paths(&paths).any(|dir| dir.join(tool).is_file()))
+        .unwrap_or(false)
+}
+
+fn lvs(name: &str, config: &Path) -> Result<(), String> {
+    library_of(name)?;
+    let schematic = PathBuf::from(format!("cells/{name}.spice"));
+    if !schematic.is_file() {
+        return Err(format!("no schematic {} for {name}", schematic.display()));
+    }
+    if !config.is_file() {
+        return Err(format!("no signoff configuration {}", config.display()));
+    }
+    if !on_path("signoff") {
+        return Err("the signoff command is not on PATH".into());
+    }
+    cell(name, Path::new("build/gds"))?;
+    let extracted = PathBuf::from(format!("build/extracted/{name}.spice"));
+    let _ = std::fs::remove_file(&extracted);
+    let status = Command::new("signoff")
+        .arg("extract")
+        .arg(config)
+        .arg(name)
+        .status()
+        .map_err(|e| format!("signoff extract: {e}"))?;
+    if !status.success() {
+        return Err(format!("signoff extract {name}: layout and schematic do not match ({status})"));
+    }
+    if !extracted.is_file() {
+        return Err(format!("signoff extract {name} wrote no {}", extracted.display()));
+    }
+    println!("{name}: layout matches cells/{name}.spice, netlist in {}", extracted.display());
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Action::Cell { name, out } => cell(name, out),
+        Action::Lvs { name, config } => lvs(name, config),
+        Action::Abstract { name, out } => abstract_view(name, out),
+        Action::List => {
+            println!("{}", cells::NAMES.join(" "));
+            Ok(())
+        }
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("slicecount: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

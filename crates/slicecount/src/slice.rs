@@ -1,0 +1,162 @@
+//! The slice: the fixed template every MCML tile is drawn in. doc/slice.rst gives these numbers.
+
+use geom::{Cell, Layer, Rect};
+
+use crate::devices::{tie, via};
+use crate::layers::*;
+use crate::rules::*;
+
+pub const HEIGHT: i64 = 7560;
+pub const WIDTH_STEP: i64 = 480;
+
+/// Metal1 rail inside the tile; two mirrored tiles make a rail of twice this width.
+pub const RAIL: i64 = 500;
+
+pub const PTAP: (i64, i64) = (120, 420);
+pub const NTAP: (i64, i64) = (7020, 7320);
+pub const TAP_LENGTH: i64 = 640;
+
+/// pSD over the substrate tie, from the bottom edge.
+pub const PSD_TIE_TOP: i64 = 450;
+/// NWell and the PMOS pSD band share their lower edge.
+pub const NWELL_BOTTOM: i64 = 5000;
+pub const PSD_PMOS: (i64, i64) = (5000, 6990);
+
+/// NMOS Activ lies between these heights, PMOS Activ between the next two.
+pub const NMOS_FLOOR: i64 = 750;
+pub const NMOS_CEILING: i64 = 4690;
+pub const PMOS_FLOOR: i64 = 5310;
+pub const PMOS_CEILING: i64 = 6690;
+
+/// Metal2 signal tracks run vertically at x = 240 + k * 480.
+pub const M2_TRACK: i64 = 480;
+pub const M2_OFFSET: i64 = 240;
+pub const M2_WIDTH: i64 = 200;
+
+/// Metal3 tracks run horizontally at y = 210 + k * 420; two of them carry the bias.
+pub const M3_PITCH: i64 = 420;
+pub const M3_OFFSET: i64 = 210;
+pub const M3_WIDTH: i64 = 200;
+pub const VRFN_TRACK: i64 = 2;
+pub const VRFP_TRACK: i64 = 15;
+
+pub fn m2_x(track: i64) -> i64 {
+    M2_OFFSET + track * M2_TRACK
+}
+
+pub fn m3_y(track: i64) -> i64 {
+    M3_OFFSET + track * M3_PITCH
+}
+
+/// A tile of `steps` Metal2 pitches: rails, taps, wells, implants, bias tracks and boundary.
+pub fn tile(name: &str, steps: i64) -> Cell {
+    let width = steps * WIDTH_STEP;
+    let mut cell = Cell::new(name);
+    cell.rect(PR_BOUNDARY, Rect::new(0, 0, width, HEIGHT));
+
+    cell.rect(METAL1, Rect::new(0, 0, width, RAIL));
+    cell.rect(METAL1, Rect::new(0, HEIGHT - RAIL, width, HEIGHT));
+
+    let tap_x = (width - TAP_LENGTH) / 2 / GRID.value * GRID.value;
+    tie(&mut cell, Rect::new(tap_x, PTAP.0, tap_x + TAP_LENGTH, PTAP.1));
+    tie(&mut cell, Rect::new(tap_x, NTAP.0, tap_x + TAP_LENGTH, NTAP.1));
+    cell.rect(PSD, Rect::new(0, 0, width, PSD_TIE_TOP));
+    cell.rect(PSD, Rect::new(0, PSD_PMOS.0, width, PSD_PMOS.1));
+    cell.rect(NWELL, Rect::new(0, NWELL_BOTTOM, width, HEIGHT));
+
+    for (track, net) in [(VRFN_TRACK, "VRFN"), (VRFP_TRACK, "VRFP")] {
+        let y = m3_y(track);
+        let line = Rect::new(0, y - M3_WIDTH / 2, width, y + M3_WIDTH / 2);
+        cell.rect(METAL3, line);
+        pin(&mut cell, METAL3, line, net);
+    }
+    pin(&mut cell, METAL1, Rect::new(0, 0, width, RAIL), "VSS");
+    pin(&mut cell, METAL1, Rect::new(0, HEIGHT - RAIL, width, HEIGHT), "VDD");
+    cell
+}
+
+/// A pin shape and its label on a metal.
+pub fn pin(cell: &mut Cell, metal: Layer, shape: Rect, net: &str) {
+    let (pin_layer, text_layer) = pin_layers(metal);
+    cell.rect(pin_layer, shape);
+    cell.label(text_layer, shape.cx(), shape.cy(), net);
+}
+
+/// Metal2 signal pin on track `track`, from y0 to y1.
+pub fn m2_pin(cell: &mut Cell, track: i64, y0: i64, y1: i64, net: &str) -> Rect {
+    let x = m2_x(track);
+    let shape = Rect::new(x - M2_WIDTH / 2, y0, x + M2_WIDTH / 2, y1);
+    cell.rect(METAL2, shape);
+    pin(cell, METAL2, shape, net);
+    shape
+}
+
+/// A Metal2 path through orthogonal points, `M2_WIDTH` wide, square ends reaching past each point.
+pub fn m2_path(cell: &mut Cell, points: &[(i64, i64)]) {
+    wire(cell, METAL2, M2_WIDTH, points);
+}
+
+/// A path of `width` on `layer` through orthogonal points.
+pub fn wire(cell: &mut Cell, layer: Layer, width: i64, points: &[(i64, i64)]) {
+    let half = width / 2;
+    for pair in points.windows(2) {
+        let ((xa, ya), (xb, yb)) = (pair[0], pair[1]);
+        assert!(xa == xb || ya == yb, "diagonal wire from ({xa}, {ya}) to ({xb}, {yb})");
+        cell.rect(layer, Rect::new(xa.min(xb) - half, ya.min(yb) - half, xa.max(xb) + half, ya.max(yb) + half));
+    }
+}
+
+/// Via1 from Metal1 at (x, y1), Metal2 down or up to the track, and Via2 onto the Metal3 track line.
+/// The Metal2 reaches past the far via where the run alone would be under the least area.
+pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64) {
+    let y3 = m3_y(track);
+    via(cell, VIA1, x, y1, (true, false));
+    via(cell, VIA2, x, y3, (false, true));
+    let least = MN_D.value / M2_WIDTH - M2_WIDTH;
+    let y_end = if (y3 - y1).abs() >= least { y3 } else if y3 >= y1 { y1 + least } else { y1 - least };
+    m2_path(cell, &[(x, y1), (x, y_end)]);
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn tie_implants_and_wells_keep_the_rules() {
+        assert!(PSD_TIE_TOP - PTAP.1 >= PSD_C1.value);
+        assert!(HEIGHT - NTAP.1 >= NW_E.value);
+        assert!(NTAP.0 - PSD_PMOS.1 >= PSD_D1.value);
+        assert!(NMOS_FLOOR - PSD_TIE_TOP >= PSD_J.value);
+        assert!(NMOS_FLOOR - PTAP.1 >= ACT_B.value);
+        assert!(NWELL_BOTTOM - NMOS_CEILING >= NW_D.value);
+        assert!(PSD_PMOS.0 - NMOS_CEILING >= PSD_J.value);
+        assert!(PMOS_FLOOR - NWELL_BOTTOM >= NW_C.value);
+        assert!(PSD_PMOS.1 - PMOS_CEILING >= PSD_I.value);
+        assert!(NTAP.0 - PMOS_CEILING - GAT_C.value >= GAT_D.value);
+        assert!(PTAP.0 * 2 >= ACT_B.value);
+        assert!(PSD_PMOS.1 - PSD_PMOS.0 >= PSD_A.value && PSD_TIE_TOP >= PSD_A.value);
+    }
+
+    #[test]
+    fn tie_contacts_sit_under_their_rails() {
+        let ptap_contact = ((PTAP.0 + PTAP.1) / 2 - CNT_A.value / 2, (PTAP.0 + PTAP.1) / 2 + CNT_A.value / 2);
+        assert!(ptap_contact.1 <= RAIL);
+        let ntap_contact = ((NTAP.0 + NTAP.1) / 2 - CNT_A.value / 2, (NTAP.0 + NTAP.1) / 2 + CNT_A.value / 2);
+        assert!(ntap_contact.0 >= HEIGHT - RAIL);
+    }
+
+    #[test]
+    fn bias_tracks_are_inside_and_apart() {
+        let (n, p) = (m3_y(VRFN_TRACK), m3_y(VRFP_TRACK));
+        assert!(n - M3_WIDTH / 2 > 0 && p + M3_WIDTH / 2 < HEIGHT);
+        assert!(M3_PITCH - M3_WIDTH >= MN_B.value);
+    }
+
+    #[test]
+    fn tile_has_one_tap_pair() {
+        let cell = tile("t", 4);
+        let activ = cell.shapes.iter().filter(|s| s.0 == ACTIV).count();
+        assert_eq!(activ, 2);
+        assert_eq!(cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1, Rect::new(0, 0, 1920, HEIGHT));
+    }
+}
