@@ -37,6 +37,8 @@ pub struct Strip {
     pub columns: Vec<&'static str>,
     /// Give every finger a bar of its own, which leaves room for Metal1 between them.
     pub split: bool,
+    /// Bars lengthened to one side, keyed by the run's first finger: negative pulls left.
+    pub pulls: Vec<(usize, i64)>,
 }
 
 /// Positions of contacts of pitch Cnt.a + Cnt.b centred in a span, given the enclosure at both ends.
@@ -56,7 +58,7 @@ pub fn snap(value: i64) -> i64 {
 
 impl Strip {
     pub fn new(kind: Kind, width: i64, x: i64, y: i64, gate: Side) -> Self {
-        Strip { kind, width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false }
+        Strip { kind, width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new() }
     }
 
     /// Source/drain nets and gates in order: net, gate, net, gate, ..., net.
@@ -123,6 +125,8 @@ impl Strip {
         } else {
             (left, right)
         };
+        let pull = self.pulls.iter().find(|p| p.0 == first).map_or(0, |p| p.1);
+        let (left, right) = if pull < 0 { (left + pull, right) } else { (left, right + pull) };
         let activ = self.activ();
         match self.gate {
             Side::Above => Rect::new(left, activ.y1 + GAT_D.value, right, activ.y1 + GAT_D.value + BAR_HEIGHT),
@@ -261,31 +265,70 @@ fn fill_area(pad: Rect, area: i64, along_x: bool) -> Rect {
     }
 }
 
-/// An rppd body of poly between two contact heads, running along y from `y0`.
-/// Returns the Metal1 of the two heads, bottom first.
+/// Length of an rppd head's Metal1 along the body.
+pub const RPPD_HEAD: i64 = CNT_A.value + 2 * CNT_D.value;
+
+/// An rppd resistor whose body runs along x from `x0` for `length`, `width` high from `y0`.
+/// The contact heads sit outside the body at both ends; returns their Metal1, left first.
 pub fn rppd(cell: &mut Cell, x0: i64, y0: i64, width: i64, length: i64) -> (Rect, Rect) {
     assert!(width >= RPPD_A.value, "rppd narrower than Rppd.a");
-    let head = CNT_D.value + CNT_A.value + RPPD_C.value;
-    let body = Rect::new(x0, y0 + head, x0 + width, y0 + head + length);
-    let poly = Rect::new(x0, y0, x0 + width, body.y1 + head);
+    assert!(length >= RPPD_E.value, "rppd shorter than Rppd.e");
+    let head = RPPD_C.value + CNT_A.value + CNT_D.value;
+    let body = Rect::new(x0, y0, x0 + length, y0 + width);
+    let poly = body.grow_xy(head, 0);
     cell.rect(GATPOLY, poly);
-    cell.rect(SALBLOCK, body.grow_xy(SAL_C.value, 0));
     cell.rect(POLYRES, body);
+    cell.rect(SALBLOCK, body.grow_xy(0, SAL_C.value));
     cell.rect(PSD, poly.grow(RPPD_B.value));
-    cell.rect(EXTBLOCK, poly.grow(RPPD_D.value));
+    cell.rect(EXTBLOCK, Rect::new(poly.x0 - RPPD_D.value, y0 - SAL_C.value.max(RPPD_D.value), poly.x1 + RPPD_D.value, y0 + width + SAL_C.value.max(RPPD_D.value)));
+
+    let ys = contact_row(y0, y0 + width, CNT_D.value);
     let mut heads = Vec::new();
-    for cy in [y0 + CNT_D.value, body.y1 + RPPD_C.value] {
-        let xs = contact_row(x0, x0 + width, CNT_D.value);
-        for &x in &xs {
-            cell.rect(CONT, Rect::new(x, cy, x + CNT_A.value, cy + CNT_A.value));
+    for cx0 in [x0 - RPPD_C.value - CNT_A.value, x0 + length + RPPD_C.value] {
+        for &y in &ys {
+            cell.rect(CONT, Rect::new(cx0, y, cx0 + CNT_A.value, y + CNT_A.value));
         }
-        let metal = Rect::new(xs[0], cy - M1_C1.value, xs[xs.len() - 1] + CNT_A.value, cy + CNT_A.value + M1_C1.value);
-        let metal = if metal.width() < M1_A.value { metal.grow_xy((M1_A.value - metal.width()) / 2, 0) } else { metal };
+        let metal = Rect::new(cx0 - CNT_D.value, y0, cx0 + CNT_A.value + CNT_D.value, y0 + width);
         cell.rect(METAL1, metal);
         heads.push(metal);
     }
     (heads[0], heads[1])
 }
+
+/// Via1 points of a strip: one per source/drain column not in `direct`, and one for each gate
+/// run at the end of its Metal1, which `reach_gates` carries `GATE_REACH` past the strip's Activ.
+impl Strip {
+    fn gate_x(&self, right: bool) -> i64 {
+        let activ = self.activ();
+        if right { activ.x1 + GATE_REACH } else { activ.x0 - GATE_REACH }
+    }
+
+    pub fn terminals(&self, direct: &[&str], gate_right: bool) -> Vec<crate::route::Terminal> {
+        let activ = self.activ();
+        let mut out = Vec::new();
+        for (i, net) in self.columns.iter().enumerate() {
+            if !direct.contains(net) {
+                out.push(crate::route::terminal(net, self.sd_x(i), activ.cy(), false));
+            }
+        }
+        for (first, last, net) in self.runs() {
+            let gate = self.gate_metal(first, last);
+            out.push(crate::route::terminal(net, self.gate_x(gate_right), gate.cy(), true));
+        }
+        out
+    }
+
+    pub fn reach_gates(&self, cell: &mut Cell, gate_right: bool) {
+        let x = self.gate_x(gate_right);
+        for (first, last, _) in self.runs() {
+            let gate = self.gate_metal(first, last);
+            cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
+        }
+    }
+}
+
+/// How far past a strip's Activ its gate's Via1 sits, clear of the last column's stub.
+pub const GATE_REACH: i64 = 300;
 
 #[cfg(test)]
 mod tests {
@@ -349,6 +392,15 @@ mod tests {
         assert_eq!(both.runs().len(), 1);
         both.split = true;
         assert_eq!(both.runs().len(), 2);
+    }
+
+    #[test]
+    fn pulled_bar_moves_its_contact_away() {
+        let plain = Strip { split: true, ..pair() };
+        let pulled = Strip { pulls: vec![(0, -100)], ..plain.clone() };
+        assert_eq!(pulled.bar(0, 0).x0, plain.bar(0, 0).x0 - 100);
+        assert_eq!(pulled.gate_metal(0, 0).cx(), plain.gate_metal(0, 0).cx() - 50);
+        assert_eq!(pulled.bar(2, 2), plain.bar(2, 2));
     }
 
     #[test]

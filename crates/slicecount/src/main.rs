@@ -3,6 +3,7 @@ mod devices;
 mod layers;
 mod lef;
 mod rails;
+mod route;
 mod rules;
 mod slice;
 

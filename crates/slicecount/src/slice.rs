@@ -14,7 +14,9 @@ pub const RAIL: i64 = 500;
 
 pub const PTAP: (i64, i64) = (120, 420);
 pub const NTAP: (i64, i64) = (7020, 7320);
-pub const TAP_LENGTH: i64 = 640;
+/// Ties run the tile's width but this margin at both ends, which keeps every device within
+/// LU.a and LU.b of a tie and clears NW.e where a lone tile's NWell stops at its edge.
+pub const TAP_MARGIN: i64 = 300;
 
 /// pSD over the substrate tie, from the bottom edge.
 pub const PSD_TIE_TOP: i64 = 450;
@@ -57,9 +59,8 @@ pub fn tile(name: &str, steps: i64) -> Cell {
     cell.rect(METAL1, Rect::new(0, 0, width, RAIL));
     cell.rect(METAL1, Rect::new(0, HEIGHT - RAIL, width, HEIGHT));
 
-    let tap_x = (width - TAP_LENGTH) / 2 / GRID.value * GRID.value;
-    tie(&mut cell, Rect::new(tap_x, PTAP.0, tap_x + TAP_LENGTH, PTAP.1));
-    tie(&mut cell, Rect::new(tap_x, NTAP.0, tap_x + TAP_LENGTH, NTAP.1));
+    tie(&mut cell, Rect::new(TAP_MARGIN, PTAP.0, width - TAP_MARGIN, PTAP.1));
+    tie(&mut cell, Rect::new(TAP_MARGIN, NTAP.0, width - TAP_MARGIN, NTAP.1));
     cell.rect(PSD, Rect::new(0, 0, width, PSD_TIE_TOP));
     cell.rect(PSD, Rect::new(0, PSD_PMOS.0, width, PSD_PMOS.1));
     cell.rect(NWELL, Rect::new(0, NWELL_BOTTOM, width, HEIGHT));
@@ -108,9 +109,9 @@ pub fn wire(cell: &mut Cell, layer: Layer, width: i64, points: &[(i64, i64)]) {
 
 /// Via1 from Metal1 at (x, y1), Metal2 down or up to the track, and Via2 onto the Metal3 track line.
 /// The Metal2 reaches past the far via where the run alone would be under the least area.
-pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64) {
+pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) {
     let y3 = m3_y(track);
-    via(cell, VIA1, x, y1, (true, false));
+    via(cell, VIA1, x, y1, (m1_along_x, false));
     via(cell, VIA2, x, y3, (false, true));
     let least = MN_D.value / M2_WIDTH - M2_WIDTH;
     let y_end = if (y3 - y1).abs() >= least { y3 } else if y3 >= y1 { y1 + least } else { y1 - least };
@@ -135,6 +136,7 @@ mod tests {
         assert!(NTAP.0 - PMOS_CEILING - GAT_C.value >= GAT_D.value);
         assert!(PTAP.0 * 2 >= ACT_B.value);
         assert!(PSD_PMOS.1 - PSD_PMOS.0 >= PSD_A.value && PSD_TIE_TOP >= PSD_A.value);
+        assert!(TAP_MARGIN >= NW_E.value && 2 * TAP_MARGIN >= ACT_B.value);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 use geom::{Cell, Rect};
 
-use crate::devices::{via, Kind, Side, Strip, BAR_HEIGHT};
+use crate::devices::{snap, via, Kind, Side, Strip, BAR_HEIGHT};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
 use crate::rules::*;
@@ -16,7 +16,7 @@ pub struct Sizes {
     pub load_l: i64,
 }
 
-pub const X1: Sizes = Sizes { pair_w: 1000, pair_l: 130, tail_w: 1000, tail_l: 500, load_w: 500, load_l: 130 };
+pub const X1: Sizes = Sizes { pair_w: 800, pair_l: 130, tail_w: 800, tail_l: 300, load_w: 900, load_l: 130 };
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -42,6 +42,11 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
         .chain(&["VSS", "S", "VSS"], &[(sizes.tail_l, "VRFN"), (sizes.tail_l, "VRFN")]);
     tail.split = true;
     tail.x = centre - (tail.sd_x(1) - tail.x);
+    let clear = M1_B.value + CNT_A.value / 2 + CNT_A.value / 2 + M1_C1.value - (CNT_F.value + CNT_A.value / 2 + sizes.tail_l / 2);
+    if clear > 0 {
+        let pull = 2 * snap(clear + GRID.value / 2);
+        tail.pulls = vec![(0, -pull), (1, pull)];
+    }
 
     // input pair, S under the same column as the tail's
     let pair_y = tail.activ().y1 + BAR_ROOM;
@@ -74,12 +79,12 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
 
     // bias gates to their tracks, each gate Metal1 lengthened up to the least area
     for (first, last, _) in tail.runs() {
-        let gate = tail.gate_metal(first, last);
-        cell.rect(METAL1, gate_pad(gate, true));
-        to_track(&mut cell, gate.cx(), gate.cy(), VRFN_TRACK);
+        let pad = gate_pad(tail.gate_metal(first, last), true);
+        cell.rect(METAL1, pad);
+        to_track(&mut cell, pad.cx(), pad.cy(), VRFN_TRACK, false);
     }
     let gate = load.gate_metal_of("VRFP");
-    to_track(&mut cell, gate.cx(), gate.cy(), VRFP_TRACK);
+    to_track(&mut cell, gate.cx(), gate.cy(), VRFP_TRACK, true);
 
     // outputs: from the pair's drains down-left or down-right to a track, then up to the loads
     let riser_y = pair.activ().y0 + RISER_LIFT;

@@ -1,0 +1,58 @@
+CELLS := cml_bias cml_buf_x1
+SLICECOUNT := target/release/slicecount
+CONFIG := signoff/cml.toml
+VENV := build/venv
+# STAGE can name a wrapper that times each step, as CI does
+STAGE :=
+PYTHON := $(VENV)/bin/python
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
+
+.PHONY: all cells lvs abstracts views check test cargo-test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: cells lvs abstracts
+
+$(SLICECOUNT): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+cells: $(GDS)
+abstracts: $(LEF)
+lvs: $(EXTRACTED)
+
+build/gds/%.gds: $(SLICECOUNT)
+	$(SLICECOUNT) cell $*
+
+build/lef/%.lef: $(SLICECOUNT)
+	$(SLICECOUNT) abstract $*
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
+	$(STAGE) lvs-$* $(SLICECOUNT) lvs $* --config $(CONFIG)
+
+# copies the abstracts just built over the committed ones, for a commit
+views: abstracts
+	mkdir -p views/lef
+	cp $(LEF) views/lef/
+
+$(VENV)/ok: tests/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r tests/requirements.txt
+	touch $@
+
+check: cargo-test pytest signoff
+
+cargo-test:
+	$(STAGE) cargo-test cargo test --release --locked
+
+pytest: all $(VENV)/ok
+	$(STAGE) pytest $(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(STAGE) signoff signoff run $(CONFIG)
+
+clean:
+	rm -rf build target

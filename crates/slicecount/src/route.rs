@@ -1,0 +1,137 @@
+//! Terminal-to-track wiring inside a tile: every terminal drops a Via1 and a vertical Metal2 stub
+//! onto its net's horizontal Metal3 track, and each track runs across its net's stubs.
+
+use std::collections::BTreeMap;
+
+use geom::{Cell, Rect};
+
+use crate::devices::via;
+use crate::layers::*;
+use crate::rules::*;
+use crate::slice::{m3_y, M2_WIDTH, M3_WIDTH};
+
+/// A point on Metal1 that joins a net; `m1_along_x` sets the way its Via1's Metal1 endcap points.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Terminal {
+    pub net: String,
+    pub x: i64,
+    pub y: i64,
+    pub m1_along_x: bool,
+}
+
+pub fn terminal(net: &str, x: i64, y: i64, m1_along_x: bool) -> Terminal {
+    Terminal { net: net.to_string(), x, y, m1_along_x }
+}
+
+/// Least centre distance of two parallel Metal2 stubs.
+pub const STUB_PITCH: i64 = M2_WIDTH + MN_B.value;
+
+/// Stubs that would come closer than the Metal2 space, as pairs of indices.
+pub fn clashes(terminals: &[Terminal], tracks: &BTreeMap<String, i64>) -> Vec<(usize, usize)> {
+    let span = |t: &Terminal| {
+        let y3 = m3_y(tracks[&t.net]);
+        let reach = (VN_A.value + 2 * MN_C1.value) / 2;
+        (t.y.min(y3) - reach, t.y.max(y3) + reach)
+    };
+    let mut out = Vec::new();
+    for i in 0..terminals.len() {
+        for j in i + 1..terminals.len() {
+            let (a, b) = (&terminals[i], &terminals[j]);
+            if a.net == b.net && a.x == b.x {
+                continue;
+            }
+            let (a0, a1) = span(a);
+            let (b0, b1) = span(b);
+            let near = (a.x - b.x).abs() < STUB_PITCH;
+            let overlap = a0 < b1 + MN_B.value && b0 < a1 + MN_B.value;
+            if near && overlap {
+                out.push((i, j));
+            }
+        }
+    }
+    out
+}
+
+/// Draws every stub and track. Panics on a clash or a net with no track, which are layout faults.
+pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String, i64>, full_width: &[&str]) {
+    for t in terminals {
+        assert!(tracks.contains_key(&t.net), "{}: net {} has no Metal3 track", cell.name, t.net);
+    }
+    let bad = clashes(terminals, tracks);
+    assert!(
+        bad.is_empty(),
+        "{}: Metal2 stubs too close: {:?}",
+        cell.name,
+        bad.iter().map(|&(i, j)| (&terminals[i], &terminals[j])).collect::<Vec<_>>()
+    );
+    let mut reach: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    for t in terminals {
+        let y3 = m3_y(tracks[&t.net]);
+        via(cell, VIA1, t.x, t.y, (t.m1_along_x, false));
+        via(cell, VIA2, t.x, y3, (false, true));
+        let (low, high) = (t.y.min(y3), t.y.max(y3));
+        let least = MN_D.value / M2_WIDTH - M2_WIDTH;
+        let high = if high - low < least { low + least } else { high };
+        cell.rect(METAL2, Rect::new(t.x - M2_WIDTH / 2, low - M2_WIDTH / 2, t.x + M2_WIDTH / 2, high + M2_WIDTH / 2));
+        let entry = reach.entry(t.net.as_str()).or_insert((t.x, t.x));
+        entry.0 = entry.0.min(t.x);
+        entry.1 = entry.1.max(t.x);
+    }
+    for (net, (x0, x1)) in reach {
+        if full_width.contains(&net) {
+            continue;
+        }
+        let y3 = m3_y(tracks[net]);
+        let end = VN_A.value / 2 + VN_C1.value;
+        let length = (x1 - x0 + 2 * end).max(MN_D.value / M3_WIDTH + GRID.value);
+        let x0 = (x0 + x1) / 2 - length / 2;
+        cell.rect(METAL3, Rect::new(x0, y3 - M3_WIDTH / 2, x0 + length, y3 + M3_WIDTH / 2));
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tracks() -> BTreeMap<String, i64> {
+        [("a", 5), ("b", 8), ("c", 12)].iter().map(|(n, t)| (n.to_string(), *t)).collect()
+    }
+
+    #[test]
+    fn near_stubs_on_overlapping_spans_clash() {
+        let ts = vec![terminal("a", 0, 1000, false), terminal("b", 400, 1200, false)];
+        assert_eq!(clashes(&ts, &tracks()), vec![(0, 1)]);
+    }
+
+    #[test]
+    fn stubs_one_pitch_apart_pass() {
+        let ts = vec![terminal("a", 0, 1000, false), terminal("b", STUB_PITCH, 1200, false)];
+        assert!(clashes(&ts, &tracks()).is_empty());
+        let ts = vec![terminal("a", 0, 1000, false), terminal("b", STUB_PITCH - 5, 1200, false)];
+        assert_eq!(clashes(&ts, &tracks()).len(), 1);
+    }
+
+    #[test]
+    fn stubs_far_apart_in_y_pass() {
+        // a runs from y 1000 to track 5 (2310); c from 7000 down to track 12 (5250)
+        let ts = vec![terminal("a", 0, 1000, false), terminal("c", 0, 7000, false)];
+        assert!(clashes(&ts, &tracks()).is_empty());
+    }
+
+    #[test]
+    #[should_panic(expected = "no Metal3 track")]
+    fn net_without_track_panics() {
+        let mut cell = Cell::new("t");
+        connect(&mut cell, &[terminal("z", 0, 0, false)], &tracks(), &[]);
+    }
+
+    #[test]
+    fn one_track_line_per_net() {
+        let mut cell = Cell::new("t");
+        let ts = vec![terminal("a", 0, 1000, false), terminal("a", 3000, 1000, false), terminal("b", 1500, 1000, false)];
+        connect(&mut cell, &ts, &tracks(), &[]);
+        let metal3: Vec<&Rect> = cell.shapes.iter().filter(|s| s.0 == METAL3).map(|s| &s.1).collect();
+        let line_a = metal3.iter().find(|r| r.width() > 3000).expect("a's track line");
+        assert_eq!(line_a.cy(), m3_y(5));
+    }
+}
