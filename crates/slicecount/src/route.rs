@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 
 use geom::{Cell, Rect};
 
-use crate::devices::via;
+use crate::devices::{lone_via, via};
 use crate::layers::*;
 use crate::rules::*;
 use crate::slice::{m3_y, M2_WIDTH, M3_WIDTH};
@@ -67,7 +67,12 @@ pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String
     let mut reach: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
     for t in terminals {
         let y3 = m3_y(tracks[&t.net]);
-        via(cell, VIA1, t.x, t.y, (t.m1_along_x, false));
+        if t.m1_along_x {
+            via(cell, VIA1, t.x, t.y, (true, false));
+        } else {
+            // a short source/drain column alone can fall under Metal1's least area
+            lone_via(cell, VIA1, t.x, t.y, (false, false));
+        }
         via(cell, VIA2, t.x, y3, (false, true));
         let (low, high) = (t.y.min(y3), t.y.max(y3));
         let least = MN_D.value / M2_WIDTH - M2_WIDTH;

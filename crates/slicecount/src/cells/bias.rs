@@ -24,11 +24,11 @@ const fn mos(width: i64, length: i64, columns: &'static [&'static str], gate: &'
 
 // M1, M5, M3, M4, M6, M7, M8, M13, M14 and the compensation M15, left to right
 const NMOS: &[Device] = &[
-    mos(800, 300, &["VSS", "VRFN", "VSS"], "VRFN"),
-    mos(800, 300, &["VSS", "rep_tail", "VSS"], "VRFN"),
-    mos(800, 130, &["rep", "rep_tail"], "VDD"),
-    mos(800, 130, &["VDD", "rep_tail"], "target"),
-    mos(400, 300, &["VSS", "amp_tail"], "VRFN"),
+    mos(1000, 250, &["VSS", "VRFN", "VSS"], "VRFN"),
+    mos(1000, 250, &["VSS", "rep_tail", "VSS"], "VRFN"),
+    mos(900, 130, &["rep", "rep_tail"], "VDD"),
+    mos(900, 130, &["VDD", "rep_tail"], "target"),
+    mos(500, 250, &["VSS", "amp_tail"], "VRFN"),
     mos(1000, 300, &["amp_tail", "mirror_a", "amp_tail", "mirror_a", "amp_tail"], "target"),
     mos(1000, 300, &["amp_tail", "mirror_b", "amp_tail", "mirror_b", "amp_tail"], "rep"),
     mos(900, 500, &["VSS", "sink"], "sink"),
@@ -38,7 +38,7 @@ const NMOS: &[Device] = &[
 
 // M2, M9, M10, M11, M12
 const PMOS: &[Device] = &[
-    mos(900, 130, &["VDD", "rep"], "VRFP"),
+    mos(1000, 130, &["VDD", "rep"], "VRFP"),
     mos(1000, 500, &["VDD", "mirror_a", "VDD"], "mirror_a"),
     mos(1000, 500, &["VDD", "mirror_b", "VDD"], "mirror_b"),
     mos(1000, 500, &["VDD", "sink", "VDD"], "mirror_a"),

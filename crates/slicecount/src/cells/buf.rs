@@ -16,7 +16,7 @@ pub struct Sizes {
     pub load_l: i64,
 }
 
-pub const X1: Sizes = Sizes { pair_w: 800, pair_l: 130, tail_w: 800, tail_l: 300, load_w: 900, load_l: 130 };
+pub const X1: Sizes = Sizes { pair_w: 900, pair_l: 130, tail_w: 1000, tail_l: 250, load_w: 1000, load_l: 130 };
 
 pub fn ports() -> Vec<Port> {
     vec![
