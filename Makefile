@@ -4,6 +4,7 @@ CONFIG := signoff/cml.toml
 VENV := build/venv
 # STAGE can name a wrapper that times each step, as CI does
 STAGE :=
+timed = $(if $(STAGE),$(STAGE) $(1))
 PYTHON := $(VENV)/bin/python
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -31,7 +32,7 @@ build/lef/%.lef: $(SLICECOUNT)
 	$(SLICECOUNT) abstract $*
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
-	$(STAGE) lvs-$* $(SLICECOUNT) lvs $* --config $(CONFIG)
+	$(call timed,lvs-$*) $(SLICECOUNT) lvs $* --config $(CONFIG)
 
 # copies the abstracts just built over the committed ones, for a commit
 views: abstracts
@@ -46,13 +47,13 @@ $(VENV)/ok: tests/requirements.txt
 check: cargo-test pytest signoff
 
 cargo-test:
-	$(STAGE) cargo-test cargo test --release --locked
+	$(call timed,cargo-test) cargo test --release --locked
 
 pytest: all $(VENV)/ok
-	$(STAGE) pytest $(PYTHON) -m pytest -q tests
+	$(call timed,pytest) $(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(STAGE) signoff signoff run $(CONFIG)
+	$(call timed,signoff) signoff run $(CONFIG)
 
 clean:
 	rm -rf build target
