@@ -21,7 +21,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
      - buf_toggle is at least 2.5 GHz and dff_toggle at least 4 GHz, both by the two-thirds swing criterion. A gate's toggle rate is compared with 1 / (4 τ · atanh(2/3)), and 1 / (2 t_d) is kept for the divide-by-2 flip-flop alone.
-     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. dff_toggle and its 1 / (2 t_d) check come with cml_dff (pending ``cml:spec:dff_toggle``).
+     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison misses: the hand rate is 1.9 times the measured one, because the triode load's resistance rises over the falling edge, and the miss is listed as ``hand_check:buf_toggle``. dff_toggle and its 1 / (2 t_d) check come with cml_dff (pending ``cml:spec:dff_toggle``).
    * - 3
      - cml_pdly3 switched only its weight-1, 2 and 4 tails, so code 0 left no tail current, no swing and no delay. The monotonic row would fail a clean copy, and the code-bit fault could not turn a passing item into a failing one.
      - high
@@ -80,10 +80,10 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - S3
      - Start-up was tested only after a 10 ns supply ramp, whose displacement current can push a self-biased reference out of its zero-current state. A board supply rises in microseconds to milliseconds, and a reference left at zero current keeps VRFN low and every tail off.
      - high
-     - benches/cml_bias_slow.sp starts cml_bias after a 1 ms supply ramp, and again from full VDD with the reference held at zero current. Both starts must reach the normal bias voltages.
-     - The rows of benches/cml_bias_slow.sp at typ and slow.
+     - The reference of cml_bias is a resistor into a diode-connected NMOS, which has no stable state at zero current. benches/cml_bias_slow.sp starts cml_bias after a 1 ms supply ramp, and again from full VDD with VRFN held at VSS for 100 ns. Both starts must reach the full-supply bias voltages within 2%.
+     - Rows bias_slow_ramp_settle, bias_slow_ramp_error, bias_zero_start_settle and bias_zero_start_error of signoff/cml.toml at typ and slow.
    * - S4
      - The bias rows state no load on VRFP or VRFN, so a bench of cml_bias alone passes a loop that rings or settles late under div10's load of about 15 tail gates, 30 PMOS load gates, four pairs of Metal3 bias tracks and the Metal4 straps.
      - medium
-     - benches/cml_bias_load.sp runs start-up and overshoot at the least and the greatest load that one cml_bias may drive, the greatest being at least div10's. The clock buffers of row S2 add to that load.
-     - The rows of benches/cml_bias_load.sp at typ and slow.
+     - One cml_bias may drive 0 to 60 tiles, four times div10's load. The locked rows cover the least load, and benches/cml_bias_load.sp runs start-up and overshoot with 60 cml_buf_x1 tiles and 300 fF of track on each bias net. The track capacitance is an estimate until div10's tracks are extracted (pending ``review:bias_load_tracks``). The clock buffers of row S2 add to that load.
+     - Rows bias_load_startup and bias_load_overshoot of signoff/cml.toml at typ and slow.
