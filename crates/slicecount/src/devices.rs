@@ -6,12 +6,6 @@ use crate::layers::*;
 use crate::rules::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Kind {
-    N,
-    P,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
     Above,
     Below,
@@ -28,7 +22,6 @@ pub const BAR_HEIGHT: i64 = BAR_CONT_GAP + CNT_A.value + CNT_D.value - GAT_D.val
 /// is joined by a poly bar on the `gate` side; `columns` names the net of each source/drain.
 #[derive(Clone, Debug)]
 pub struct Strip {
-    pub kind: Kind,
     pub width: i64,
     pub x: i64,
     pub y: i64,
@@ -57,8 +50,8 @@ pub fn snap(value: i64) -> i64 {
 }
 
 impl Strip {
-    pub fn new(kind: Kind, width: i64, x: i64, y: i64, gate: Side) -> Self {
-        Strip { kind, width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new() }
+    pub fn new(width: i64, x: i64, y: i64, gate: Side) -> Self {
+        Strip { width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new() }
     }
 
     /// Source/drain nets and gates in order: net, gate, net, gate, ..., net.
@@ -335,7 +328,7 @@ mod tests {
     use super::*;
 
     fn pair() -> Strip {
-        Strip::new(Kind::N, 1000, 0, 750, Side::Above)
+        Strip::new(1000, 0, 750, Side::Above)
             .chain(&["VSS", "S", "S", "VSS"], &[(300, "VRFN"), (130, "A"), (300, "VRFN")])
     }
 
@@ -370,7 +363,7 @@ mod tests {
 
     #[test]
     fn runs_group_neighbouring_gates() {
-        let m = Strip::new(Kind::N, 1000, 0, 0, Side::Above)
+        let m = Strip::new(1000, 0, 0, Side::Above)
             .chain(&["a", "b", "c", "d", "e"], &[(130, "A"), (130, "A"), (130, "B"), (130, "A")]);
         assert_eq!(m.runs(), vec![(0, 1, "A"), (2, 2, "B"), (3, 3, "A")]);
     }
@@ -388,7 +381,7 @@ mod tests {
     fn split_bars_stand_alone() {
         let m = Strip { split: true, ..pair() };
         assert_eq!(m.runs(), vec![(0, 0, "VRFN"), (1, 1, "A"), (2, 2, "VRFN")]);
-        let mut both = Strip::new(Kind::N, 1000, 0, 0, Side::Above).chain(&["a", "b", "c"], &[(500, "G"), (500, "G")]);
+        let mut both = Strip::new(1000, 0, 0, Side::Above).chain(&["a", "b", "c"], &[(500, "G"), (500, "G")]);
         assert_eq!(both.runs().len(), 1);
         both.split = true;
         assert_eq!(both.runs().len(), 2);
@@ -405,7 +398,7 @@ mod tests {
 
     #[test]
     fn single_finger_bars_keep_their_spacing() {
-        let m = Strip::new(Kind::N, 1000, 0, 0, Side::Above).chain(&["a", "b", "c"], &[(130, "A"), (130, "B")]);
+        let m = Strip::new(1000, 0, 0, Side::Above).chain(&["a", "b", "c"], &[(130, "A"), (130, "B")]);
         let gap = m.bar(1, 1).x0 - m.bar(0, 0).x1;
         assert!(gap >= GAT_B.value, "gap {gap}");
     }

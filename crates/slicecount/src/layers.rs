@@ -19,7 +19,6 @@ pub const METAL3: Layer = Layer::new(30, 0);
 pub const METAL3_PIN: Layer = Layer::new(30, 2);
 pub const METAL3_TEXT: Layer = Layer::new(30, 25);
 pub const NWELL: Layer = Layer::new(31, 0);
-pub const VIA3: Layer = Layer::new(49, 0);
 pub const METAL4: Layer = Layer::new(50, 0);
 pub const METAL4_PIN: Layer = Layer::new(50, 2);
 pub const METAL4_TEXT: Layer = Layer::new(50, 25);

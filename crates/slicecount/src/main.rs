@@ -40,8 +40,12 @@ enum Action {
         #[arg(long, default_value = "build/lef")]
         out: PathBuf,
     },
+    /// Sum the tail currents on every segment of a rail description and fail past the limit
+    Rails { description: PathBuf },
     /// List the cells this build can draw
     List,
+    /// Print the rule table the generators draw from
+    Rules,
 }
 
 fn library_of(name: &str) -> Result<(Library, Vec<lef::Port>), String> {
@@ -113,12 +117,38 @@ fn lvs(name: &str, config: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn rail_check(path: &Path) -> Result<(), String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let rail = rails::parse(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+    for segment in rails::segments(&rail)? {
+        let at = |x: Option<i64>| x.map_or("end".to_string(), |x| format!("{:.3}", x as f64 / 1000.0));
+        println!(
+            "{} {} to {} um: {:.1} uA of {:.1} uA",
+            rail.name,
+            at(segment.from_nm),
+            at(segment.to_nm),
+            segment.current_ua,
+            segment.limit_ua
+        );
+    }
+    let worst = rails::check(&rail)?;
+    println!("{}: worst segment at {:.0}% of its limit", rail.name, 100.0 * worst.current_ua / worst.limit_ua);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Action::Cell { name, out } => cell(name, out),
         Action::Lvs { name, config } => lvs(name, config),
         Action::Abstract { name, out } => abstract_view(name, out),
+        Action::Rails { description } => rail_check(description),
+        Action::Rules => {
+            for rule in rules::TABLE {
+                println!("{:<10} {:>8} {}", rule.name, rule.value, rule.what);
+            }
+            Ok(())
+        }
         Action::List => {
             println!("{}", cells::NAMES.join(" "));
             Ok(())

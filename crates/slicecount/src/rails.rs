@@ -67,7 +67,7 @@ pub fn segments(rail: &Rail) -> Result<Vec<Segment>, String> {
         .into_iter()
         .map(|(from, to)| {
             let inside = |x: i64| from.map_or(true, |f| x > f) && to.map_or(true, |t| x < t);
-            let current_ua = rail.loads.iter().filter(|l| inside(l.x_nm)).map(|l| l.current_ua).sum();
+            let current_ua = rail.loads.iter().filter(|l| inside(l.x_nm)).map(|l| l.current_ua).sum::<f64>() + 0.0;
             Segment { from_nm: from, to_nm: to, current_ua, limit_ua: limit }
         })
         .collect())
@@ -77,9 +77,14 @@ pub fn segments(rail: &Rail) -> Result<Vec<Segment>, String> {
 pub fn check(rail: &Rail) -> Result<Segment, String> {
     let all = segments(rail)?;
     if let Some(bad) = all.iter().find(|s| !s.passes()) {
+        let at = |x: Option<i64>| x.map_or("its end".to_string(), |x| format!("{:.3} um", x as f64 / 1000.0));
         return Err(format!(
-            "rail {} carries {:.1} uA between {:?} and {:?} nm, limit {:.1} uA",
-            rail.name, bad.current_ua, bad.from_nm, bad.to_nm, bad.limit_ua
+            "rail {} carries {:.1} uA between {} and {}, limit {:.1} uA",
+            rail.name,
+            bad.current_ua,
+            at(bad.from_nm),
+            at(bad.to_nm),
+            bad.limit_ua
         ));
     }
     let worst = all.into_iter().fold(None::<Segment>, |worst, s| match worst {
@@ -89,9 +94,58 @@ pub fn check(rail: &Rail) -> Result<Segment, String> {
     Ok(worst.expect("a rail with a strap has segments"))
 }
 
+/// Reads a rail description, one item a line: `rail NAME WIDTH_NM`, `strap X_NM`, `load X_NM UA`.
+/// Blank lines and lines starting with # are passed over; anything else is an error.
+pub fn parse(text: &str) -> Result<Rail, String> {
+    let mut rail: Option<Rail> = None;
+    let mut straps = Vec::new();
+    let mut loads = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let bad = || format!("line {}: cannot read '{}'", number + 1, line.trim());
+        let int = |word: &str| word.parse::<i64>().map_err(|_| bad());
+        match words.as_slice() {
+            [] => {}
+            [first, ..] if first.starts_with('#') => {}
+            ["rail", name, width] if rail.is_none() => {
+                rail = Some(Rail { name: name.to_string(), width_nm: int(width)?, straps_nm: vec![], loads: vec![] })
+            }
+            ["strap", x] => straps.push(int(x)?),
+            ["load", x, current] => {
+                let current_ua = current.parse::<f64>().map_err(|_| bad())?;
+                loads.push(Load { x_nm: int(x)?, current_ua });
+            }
+            _ => return Err(bad()),
+        }
+    }
+    let mut rail = rail.ok_or("no 'rail NAME WIDTH_NM' line")?;
+    rail.straps_nm = straps;
+    rail.loads = loads;
+    Ok(rail)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn description_is_read() {
+        let r = parse("# shared VSS\nrail VSS 1000\nstrap 0\nload 500 500\n\nload 1500 500.1\n").unwrap();
+        assert_eq!(r.width_nm, 1000);
+        assert_eq!(r.straps_nm, vec![0]);
+        assert_eq!(r.loads.len(), 2);
+        assert!(check(&r).is_err());
+    }
+
+    #[test]
+    fn garbled_descriptions_fail() {
+        assert!(parse("strap 0\n").is_err());
+        assert!(parse("rail VSS wide\n").is_err());
+        assert!(parse("rail VSS 1000\nload 10\n").is_err());
+        assert!(parse("rail VSS 1000\nload 10 lots\n").is_err());
+        assert!(parse("rail VSS 1000\nrail VDD 1000\n").is_err());
+        assert!(parse("rail VSS 1000\nfeed 0\n").is_err());
+    }
 
     fn rail(width_nm: i64, straps: &[i64], loads: &[(i64, f64)]) -> Rail {
         Rail {

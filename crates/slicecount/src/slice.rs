@@ -12,23 +12,27 @@ pub const WIDTH_STEP: i64 = 480;
 /// Metal1 rail inside the tile; two mirrored tiles make a rail of twice this width.
 pub const RAIL: i64 = 500;
 
-pub const PTAP: (i64, i64) = (120, 420);
-pub const NTAP: (i64, i64) = (7020, 7320);
+/// Tie Activ heights: one contact row with its Activ enclosure, the ptap1 clear of a mirrored
+/// neighbour's by Act.b, the ntap1 inside the NWell by NW.e.
+const TIE: i64 = CNT_A.value + 2 * CNT_C.value;
+pub const PTAP: (i64, i64) = (120, 120 + TIE);
+pub const NTAP: (i64, i64) = (HEIGHT - NW_E.value - TIE, HEIGHT - NW_E.value);
+
 /// Ties run the tile's width but this margin at both ends, which keeps every device within
 /// LU.a and LU.b of a tie and clears NW.e where a lone tile's NWell stops at its edge.
 pub const TAP_MARGIN: i64 = 300;
 
 /// pSD over the substrate tie, from the bottom edge.
-pub const PSD_TIE_TOP: i64 = 450;
+pub const PSD_TIE_TOP: i64 = PTAP.1 + PSD_C1.value;
 /// NWell and the PMOS pSD band share their lower edge.
 pub const NWELL_BOTTOM: i64 = 5000;
-pub const PSD_PMOS: (i64, i64) = (5000, 6990);
+pub const PSD_PMOS: (i64, i64) = (NWELL_BOTTOM, NTAP.0 - PSD_D1.value);
 
 /// NMOS Activ lies between these heights, PMOS Activ between the next two.
-pub const NMOS_FLOOR: i64 = 750;
-pub const NMOS_CEILING: i64 = 4690;
-pub const PMOS_FLOOR: i64 = 5310;
-pub const PMOS_CEILING: i64 = 6690;
+pub const NMOS_FLOOR: i64 = PSD_TIE_TOP + PSD_J.value;
+pub const NMOS_CEILING: i64 = NWELL_BOTTOM - NW_D.value;
+pub const PMOS_FLOOR: i64 = NWELL_BOTTOM + NW_C.value;
+pub const PMOS_CEILING: i64 = PSD_PMOS.1 - PSD_I.value;
 
 /// Metal2 signal tracks run vertically at x = 240 + k * 480.
 pub const M2_TRACK: i64 = 480;
@@ -121,6 +125,13 @@ pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn heights_are_the_documented_ones() {
+        assert_eq!((PTAP, NTAP), ((120, 420), (7020, 7320)));
+        assert_eq!((PSD_TIE_TOP, PSD_PMOS), (450, (5000, 6990)));
+        assert_eq!((NMOS_FLOOR, NMOS_CEILING, PMOS_FLOOR, PMOS_CEILING), (750, 4690, 5310, 6690));
+    }
 
     #[test]
     fn tie_implants_and_wells_keep_the_rules() {

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use geom::{Cell, Rect};
 
-use crate::devices::{rppd, Kind, Side, Strip, RPPD_HEAD};
+use crate::devices::{rppd, Side, Strip, RPPD_HEAD};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
 use crate::route::{clashes, connect, terminal, Terminal};
@@ -96,13 +96,19 @@ pub fn ports() -> Vec<Port> {
     ]
 }
 
+#[derive(Clone, Copy)]
+enum Kind {
+    N,
+    P,
+}
+
 fn strip(device: &Device, kind: Kind, x: i64) -> Strip {
     let (y, side) = match kind {
         Kind::N => (NMOS_FLOOR, Side::Above),
         Kind::P => (PMOS_CEILING - device.width, Side::Below),
     };
     let gates: Vec<(i64, &'static str)> = vec![(device.length, device.gate); device.columns.len() - 1];
-    Strip::new(kind, device.width, x, y, side).chain(device.columns, &gates)
+    Strip::new(device.width, x, y, side).chain(device.columns, &gates)
 }
 
 /// Strips left to right, each pushed right until its stubs clear every stub placed before.
@@ -160,23 +166,20 @@ pub fn layout(name: &str) -> Cell {
     let steps = (needed + WIDTH_STEP - 1) / WIDTH_STEP;
     let mut cell = tile(name, steps);
 
-    for s in &nmos {
-        s.draw(&mut cell);
-        s.reach_gates(&mut cell, true);
-        for (i, net) in s.columns.iter().enumerate() {
-            if *net == "VSS" {
-                let column = s.sd_metal(i);
-                cell.rect(METAL1, Rect::new(column.x0, RAIL - M1_A.value, column.x1, column.y1));
-            }
-        }
-    }
-    for s in &pmos {
-        s.draw(&mut cell);
-        s.reach_gates(&mut cell, true);
-        for (i, net) in s.columns.iter().enumerate() {
-            if *net == "VDD" {
-                let column = s.sd_metal(i);
-                cell.rect(METAL1, Rect::new(column.x0, column.y0, column.x1, HEIGHT - RAIL + M1_A.value));
+    for (strips, supply) in [(&nmos, "VSS"), (&pmos, "VDD")] {
+        for s in strips.iter() {
+            s.draw(&mut cell);
+            s.reach_gates(&mut cell, true);
+            for (i, net) in s.columns.iter().enumerate() {
+                if *net == supply {
+                    let column = s.sd_metal(i);
+                    let (y0, y1) = if supply == "VSS" {
+                        (RAIL - M1_A.value, column.y1)
+                    } else {
+                        (column.y0, HEIGHT - RAIL + M1_A.value)
+                    };
+                    cell.rect(METAL1, Rect::new(column.x0, y0, column.x1, y1));
+                }
             }
         }
     }

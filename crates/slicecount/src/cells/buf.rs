@@ -1,6 +1,6 @@
 use geom::{Cell, Rect};
 
-use crate::devices::{snap, via, Kind, Side, Strip, BAR_HEIGHT};
+use crate::devices::{snap, via, Side, Strip, BAR_HEIGHT};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
 use crate::rules::*;
@@ -38,7 +38,7 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     let centre = width / 2;
 
     // tail, split bars let the S column pass between them
-    let mut tail = Strip::new(Kind::N, sizes.tail_w, 0, NMOS_FLOOR, Side::Above)
+    let mut tail = Strip::new(sizes.tail_w, 0, NMOS_FLOOR, Side::Above)
         .chain(&["VSS", "S", "VSS"], &[(sizes.tail_l, "VRFN"), (sizes.tail_l, "VRFN")]);
     tail.split = true;
     tail.x = centre - (tail.sd_x(1) - tail.x);
@@ -50,13 +50,13 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
 
     // input pair, S under the same column as the tail's
     let pair_y = tail.activ().y1 + BAR_ROOM;
-    let mut pair = Strip::new(Kind::N, sizes.pair_w, 0, pair_y, Side::Above)
+    let mut pair = Strip::new(sizes.pair_w, 0, pair_y, Side::Above)
         .chain(&["Y_N", "S", "Y"], &[(sizes.pair_l, "A"), (sizes.pair_l, "A_N")]);
     pair.x = centre - (pair.sd_x(1) - pair.x);
     assert!(pair.activ().y1 <= NMOS_CEILING);
 
     // loads, VDD in the middle column
-    let mut load = Strip::new(Kind::P, sizes.load_w, 0, PMOS_CEILING - sizes.load_w, Side::Below)
+    let mut load = Strip::new(sizes.load_w, 0, PMOS_CEILING - sizes.load_w, Side::Below)
         .chain(&["Y_N", "VDD", "Y"], &[(sizes.load_l, "VRFP"), (sizes.load_l, "VRFP")]);
     load.x = centre - (load.sd_x(1) - load.x);
     assert!(load.activ().y0 >= PMOS_FLOOR);

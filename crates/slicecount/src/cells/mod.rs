@@ -21,3 +21,29 @@ pub fn build(name: &str) -> Option<Design> {
         _ => None,
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layers::PR_BOUNDARY;
+    use crate::rules::GRID;
+
+    #[test]
+    fn every_shape_is_on_the_grid_and_inside_the_tile() {
+        for name in NAMES {
+            let design = build(name).unwrap();
+            let boundary = design.cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
+            for (layer, rect) in &design.cell.shapes {
+                for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+                    assert_eq!(value % GRID.value, 0, "{name}: {layer} {rect:?} is off the grid");
+                }
+                assert!(boundary.contains(rect), "{name}: {layer} {rect:?} leaves the tile");
+            }
+        }
+    }
+
+    #[test]
+    fn unknown_cell_is_none() {
+        assert!(build("nokit_cell").is_none());
+    }
+}
