@@ -35,7 +35,9 @@ let vrfn_high = vrfn_ramp gt vrfn_end
 let vrfp_pct = 100 * (vrfp_high * vrfp_below + (1 - vrfp_high) * vrfp_above) / vrfp_end
 let vrfn_pct = 100 * (vrfn_high * vrfn_below + (1 - vrfn_high) * vrfn_above) / vrfn_end
 let overshoot_pct = vrfp_pct gt vrfn_pct ? vrfp_pct : vrfn_pct
-print swing_mv startup_ns overshoot_pct vrfp_end vrfn_end
+meas tran supply avg i(vdd) from=200n to=300n
+let supply_ua = -1e6 * supply
+print swing_mv startup_ns overshoot_pct vrfp_end vrfn_end supply_ua
 .endc
 
 .end

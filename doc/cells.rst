@@ -1,0 +1,86 @@
+Cells
+=====
+
+Each MCML cell is a LEF block of the slice, with its wells tied inside. Its schematic is
+``cells/NAME.spice``, its layout is drawn by ``slicecount cell NAME``, and its abstract is
+``views/lef/NAME.lef``. The figures below come from ``signoff run signoff/cml.toml``, which
+simulates the benches on the netlists that ``signoff extract`` writes. They were read from
+``build/signoff/cml/spec/values.csv`` of the run made on 2026-12-20 at the commit that adds this
+page.
+
+cml_bias
+--------
+
+cml_bias sets the two bias voltages of every tile in a column. A resistor into a diode-connected
+NMOS sets the reference current and VRFN, which the tails of every cell mirror. A replica of one
+half-circuit carries that current through a PMOS load whose gate is VRFP, with one input at VDD
+and the other at VDD - VDD/4, and an amplifier drives VRFP until the replica output sits at the
+divider tap, VDD - VDD/4. The amplifier is compensated at VRFP by a MOS capacitor to VSS, so VRFP
+rises from 0 at power-up. The reference has no stable state at zero current, so start-up needs no
+helper circuit.
+
+=====  =========  ====================================
+port   direction  function
+=====  =========  ====================================
+VRFP   output     gate voltage of the PMOS loads
+VRFN   output     gate voltage of the tail devices
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ====================================
+
+The tile is 48.48 um wide (366.5 um\ :sup:`2`). Most of it is the 80 um of rppd resistor and the
+24 um\ :sup:`2` compensation capacitor. One cml_bias may drive 0 to 60 tiles.
+
+==================================================  ==========  ==========
+figure                                              typ         slow
+==================================================  ==========  ==========
+replica swing (mV)                                  298.8       273.0
+start-up after a 10 ns ramp (ns)                    11.7        13.2
+overshoot after the ramp (%)                        1.30        0.91
+settling from the start of a 1 ms ramp (us)         991.6       992.5
+settling after VRFN is released from VSS (ns)       5.7         7.2
+start-up with 60 tiles and 300 fF per net (ns)      15.8        23.1
+overshoot with 60 tiles and 300 fF per net (%)      0.014       0.049
+supply current (uA)                                 206.6       148.5
+==================================================  ==========  ==========
+
+cml_buf_x1
+----------
+
+cml_buf_x1 is a differential pair on a tail NMOS, with triode PMOS loads. Y follows A.
+
+=====  =========  ====================================
+port   direction  function
+=====  =========  ====================================
+A      input      data, MCML
+A_N    input      complement of A
+Y      output     Y = A, MCML
+Y_N    output     complement of Y
+VRFP   input      load bias from cml_bias
+VRFN   input      tail bias from cml_bias
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ====================================
+
+The tile is 3.36 um wide (25.4 um\ :sup:`2`). The figures are taken with the input driven by a
+cml_buf_x1 and the output loaded by four cml_buf_x1 inputs.
+
+==================================================  ==========  ==========
+figure                                              typ         slow
+==================================================  ==========  ==========
+DC output swing (mV)                                277.1       245.8
+delay, slower edge (ps)                             47.5        64.6
+toggle rate, two thirds of the swing (GHz)          3.81        2.86
+tail and supply current (uA)                        65.1        44.4
+==================================================  ==========  ==========
+
+A second simulation in ``tests/test_hand_check.py`` compares these figures at typ with a hand
+calculation from the extracted netlist. I_B R_L is 0.85 times the measured swing and
+0.69 R_L C_L is 0.62 times the measured delay, within the test's bounds of 0.6 to 1.6. The toggle
+rate from 1 / (4 R_L C_L atanh(2/3)) is 1.9 times the measured one, outside those bounds, and is
+listed in signoff/pending. The falling output settles with a time constant of about 80 ps against the
+43 ps of R_L C_L, because the triode load's resistance rises over the swing.
+
+Twenty mismatch samples of the schematic at the slow corner spread the swing with a standard
+deviation of 41 mV, from 162 to 323 mV, which signoff/pending lists until a row with samples is
+locked.
