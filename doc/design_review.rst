@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. The table holds one row for each fault of the first review (rows 1 to 11, numbered as found) and one for each case of the second (rows S1 to S4). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), and one for each weakness that the project's own checks and probes found (rows P1 and P2). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,13 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - medium
      - One cml_bias may drive 0 to 60 tiles, four times div10's load. The locked rows cover the least load, and benches/cml_bias_load.sp runs start-up and overshoot with 60 cml_buf_x1 tiles and 300 fF of track on each bias net. The track capacitance is an estimate until div10's tracks are extracted (pending ``review:bias_load_tracks``). The clock buffers of row S2 add to that load.
      - Rows bias_load_startup and bias_load_overshoot of signoff/cml.toml at typ and slow.
+   * - P1
+     - The hand toggle rate of cml_buf_x1, 1 / (4 τ · atanh(2/3)) with τ = R_L · C_L from the extracted netlist, is 7.3 GHz at typ against the measured 3.8 GHz, a ratio of 1.9. The falling output settles with about 80 ps against the 43 ps of R_L · C_L, because the triode load's resistance rises over the swing.
+     - low
+     - None yet. buf_toggle is met at both corners, and the swing and delay comparisons hold. The single-pole model with R_L at half the swing does not describe the falling edge.
+     - tests/test_hand_check.py, whose toggle case is a strict expected failure, listed as ``hand_check:buf_toggle``.
+   * - P2
+     - Twenty mismatch samples of the cml_buf_x1 schematic at the slow corner spread the swing with a standard deviation of 41 mV, from 162 to 323 mV, so some samples fall below the 230 mV floor. Doubling the area of the pair, the tail or the loads cut it only to 34 to 38 mV.
+     - medium
+     - None yet. No locked row has samples. The spread is listed until a row with samples is locked and the buffer is sized for it.
+     - ``signoff sim signoff/cml.toml cml_buf_x1 --corner slow --schematic --samples 20``, listed as ``cml_buf_x1:mismatch``.

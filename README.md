@@ -6,7 +6,7 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 
 | command | action |
 |---|---|
-| `make` | builds every cell, its extraction, the views and the docs |
+| `make` | draws every cell, extracts it through `signoff extract` and writes its LEF abstract |
 | `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run takes minutes.
