@@ -9,6 +9,8 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 | `make` | draws every cell, extracts it through `signoff extract` and writes its LEF abstract |
 | `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
 
+After a layout change, `make views` copies the new abstracts over views/, and signoff's rebuilt check compares the committed views with every build.
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run takes minutes.
 
 ## Tools
