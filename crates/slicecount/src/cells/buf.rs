@@ -79,7 +79,7 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
 
     // bias gates to their tracks, each gate Metal1 lengthened up to the least area
     for (first, last, _) in tail.runs() {
-        let pad = gate_pad(tail.gate_metal(first, last), true);
+        let pad = gate_pad(tail.gate_metal(first, last));
         cell.rect(METAL1, pad);
         to_track(&mut cell, pad.cx(), pad.cy(), VRFN_TRACK, false);
     }
@@ -103,8 +103,8 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     // inputs: gate bars up to their tracks
     let a = pair.gate_metal_of("A");
     let a_n = pair.gate_metal_of("A_N");
-    cell.rect(METAL1, gate_pad(a, true));
-    cell.rect(METAL1, gate_pad(a_n, true));
+    cell.rect(METAL1, gate_pad(a));
+    cell.rect(METAL1, gate_pad(a_n));
     via(&mut cell, VIA1, a.cx(), a.cy(), (true, true));
     via(&mut cell, VIA1, a_n.cx(), a_n.cy(), (true, true));
     for (gate, track, net) in [(a, 2, "A"), (a_n, 4, "A_N")] {
@@ -115,24 +115,22 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     cell
 }
 
-/// Metal1 of a single-contact gate run, grown up or down from the bar to the least area.
-fn gate_pad(gate: Rect, up: bool) -> Rect {
-    let width = V1_A.value + 2 * V1_C.value;
-    let height = (M1_D.value + width - 1) / width / GRID.value * GRID.value + GRID.value;
-    let x0 = gate.cx() - width / 2;
-    if up {
-        Rect::new(x0, gate.y0, x0 + width, gate.y0 + height)
-    } else {
-        Rect::new(x0, gate.y1 - height, x0 + width, gate.y1)
-    }
+/// Metal1 of a single-contact gate run, grown up from the bar to the least area.
+fn gate_pad(gate: Rect) -> Rect {
+    let x0 = gate.cx() - PAD.0 / 2;
+    Rect::new(x0, gate.y0, x0 + PAD.0, gate.y0 + PAD.1)
 }
 
 /// Metal1 around a Via1 on a short source/drain column, tall enough for the least area.
 fn column_pad(x: i64, y: i64) -> Rect {
-    let width = V1_A.value + 2 * V1_C.value;
-    let height = (M1_D.value + width - 1) / width / GRID.value * GRID.value + GRID.value;
-    Rect::centred(x, y, width, height)
+    Rect::centred(x, y, PAD.0, PAD.1)
 }
+
+/// A Via1 pad's Metal1 width, and the height that gives it the least area on the grid.
+const PAD: (i64, i64) = {
+    let width = V1_A.value + 2 * V1_C.value;
+    (width, (M1_D.value + width - 1) / width / GRID.value * GRID.value + GRID.value)
+};
 
 /// Gap from one strip's Activ to the next one above its gate bar: the bar, poly space, the next endcap.
 const BAR_ROOM: i64 = BAR_HEIGHT + GAT_D.value + GAT_B.value + GAT_C.value;
