@@ -288,41 +288,6 @@ pub fn rppd(cell: &mut Cell, x0: i64, y0: i64, width: i64, length: i64) -> (Rect
     (heads[0], heads[1])
 }
 
-/// Via1 points of a strip: one per source/drain column not in `direct`, and one for each gate
-/// run at the end of its Metal1, which `reach_gates` carries `GATE_REACH` past the strip's Activ.
-impl Strip {
-    fn gate_x(&self, right: bool) -> i64 {
-        let activ = self.activ();
-        if right { activ.x1 + GATE_REACH } else { activ.x0 - GATE_REACH }
-    }
-
-    pub fn terminals(&self, direct: &[&str], gate_right: bool) -> Vec<crate::route::Terminal> {
-        let activ = self.activ();
-        let mut out = Vec::new();
-        for (i, net) in self.columns.iter().enumerate() {
-            if !direct.contains(net) {
-                out.push(crate::route::terminal(net, self.sd_x(i), activ.cy(), false));
-            }
-        }
-        for (first, last, net) in self.runs() {
-            let gate = self.gate_metal(first, last);
-            out.push(crate::route::terminal(net, self.gate_x(gate_right), gate.cy(), true));
-        }
-        out
-    }
-
-    pub fn reach_gates(&self, cell: &mut Cell, gate_right: bool) {
-        let x = self.gate_x(gate_right);
-        for (first, last, _) in self.runs() {
-            let gate = self.gate_metal(first, last);
-            cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
-        }
-    }
-}
-
-/// How far past a strip's Activ its gate's Via1 sits, clear of the last column's stub.
-pub const GATE_REACH: i64 = 300;
-
 #[cfg(test)]
 mod tests {
     use super::*;

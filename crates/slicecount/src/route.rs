@@ -5,10 +5,10 @@ use std::collections::BTreeMap;
 
 use geom::{Cell, Rect};
 
-use crate::devices::{lone_via, via};
+use crate::devices::{lone_via, via, Strip};
 use crate::layers::*;
 use crate::rules::*;
-use crate::slice::{m3_y, M2_WIDTH, M3_WIDTH};
+use crate::slice::{m2_path, m3_y, M2_WIDTH, M3_WIDTH};
 
 /// A point on Metal1 that joins a net; `m1_along_x` sets the way its Via1's Metal1 endcap points.
 #[derive(Clone, Debug, PartialEq)]
@@ -21,6 +21,39 @@ pub struct Terminal {
 
 pub fn terminal(net: &str, x: i64, y: i64, m1_along_x: bool) -> Terminal {
     Terminal { net: net.to_string(), x, y, m1_along_x }
+}
+
+/// How far past a strip's Activ its gate's Via1 sits, clear of the last column's stub.
+pub const GATE_REACH: i64 = 300;
+
+fn gate_x(strip: &Strip, right: bool) -> i64 {
+    let activ = strip.activ();
+    if right { activ.x1 + GATE_REACH } else { activ.x0 - GATE_REACH }
+}
+
+/// Via1 points of a strip: one per source/drain column not in `direct`, and one for each gate
+/// run at the end of its Metal1, which `reach_gates` carries `GATE_REACH` past the strip's Activ.
+pub fn strip_terminals(strip: &Strip, direct: &[&str], gate_right: bool) -> Vec<Terminal> {
+    let activ = strip.activ();
+    let mut out = Vec::new();
+    for (i, net) in strip.columns.iter().enumerate() {
+        if !direct.contains(net) {
+            out.push(terminal(net, strip.sd_x(i), activ.cy(), false));
+        }
+    }
+    for (first, last, net) in strip.runs() {
+        let gate = strip.gate_metal(first, last);
+        out.push(terminal(net, gate_x(strip, gate_right), gate.cy(), true));
+    }
+    out
+}
+
+pub fn reach_gates(cell: &mut Cell, strip: &Strip, gate_right: bool) {
+    let x = gate_x(strip, gate_right);
+    for (first, last, _) in strip.runs() {
+        let gate = strip.gate_metal(first, last);
+        cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
+    }
 }
 
 /// Least centre distance of two parallel Metal2 stubs.
@@ -92,6 +125,17 @@ pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String
         let x0 = (x0 + x1) / 2 - length / 2;
         cell.rect(METAL3, Rect::new(x0, y3 - M3_WIDTH / 2, x0 + length, y3 + M3_WIDTH / 2));
     }
+}
+
+/// Via1 from Metal1 at (x, y1), Metal2 down or up to the track, and Via2 onto the Metal3 track line.
+/// The Metal2 reaches past the far via where the run alone would be under the least area.
+pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) {
+    let y3 = m3_y(track);
+    via(cell, VIA1, x, y1, (m1_along_x, false));
+    via(cell, VIA2, x, y3, (false, true));
+    let least = MN_D.value / M2_WIDTH - M2_WIDTH;
+    let y_end = if (y3 - y1).abs() >= least { y3 } else if y3 >= y1 { y1 + least } else { y1 - least };
+    m2_path(cell, &[(x, y1), (x, y_end)]);
 }
 
 #[cfg(test)]

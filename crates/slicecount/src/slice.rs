@@ -2,7 +2,7 @@
 
 use geom::{Cell, Layer, Rect};
 
-use crate::devices::{tie, via};
+use crate::devices::tie;
 use crate::layers::*;
 use crate::rules::*;
 
@@ -109,17 +109,6 @@ pub fn wire(cell: &mut Cell, layer: Layer, width: i64, points: &[(i64, i64)]) {
         assert!(xa == xb || ya == yb, "diagonal wire from ({xa}, {ya}) to ({xb}, {yb})");
         cell.rect(layer, Rect::new(xa.min(xb) - half, ya.min(yb) - half, xa.max(xb) + half, ya.max(yb) + half));
     }
-}
-
-/// Via1 from Metal1 at (x, y1), Metal2 down or up to the track, and Via2 onto the Metal3 track line.
-/// The Metal2 reaches past the far via where the run alone would be under the least area.
-pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) {
-    let y3 = m3_y(track);
-    via(cell, VIA1, x, y1, (m1_along_x, false));
-    via(cell, VIA2, x, y3, (false, true));
-    let least = MN_D.value / M2_WIDTH - M2_WIDTH;
-    let y_end = if (y3 - y1).abs() >= least { y3 } else if y3 >= y1 { y1 + least } else { y1 - least };
-    m2_path(cell, &[(x, y1), (x, y_end)]);
 }
 
 #[cfg(test)]

@@ -5,7 +5,7 @@ use geom::{Cell, Rect};
 use crate::devices::{rppd, Side, Strip, RPPD_HEAD};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
-use crate::route::{clashes, connect, terminal, Terminal};
+use crate::route::{clashes, connect, reach_gates, strip_terminals, terminal, Terminal, GATE_REACH, STUB_PITCH};
 use crate::rules::*;
 use crate::slice::*;
 
@@ -120,7 +120,7 @@ fn row(devices: &[Device], kind: Kind, direct: &str, placed: &mut Vec<Terminal>)
         let mut s = strip(device, kind, x);
         loop {
             let mut trial = placed.clone();
-            trial.extend(s.terminals(&[direct], true));
+            trial.extend(strip_terminals(&s, &[direct], true));
             if clashes(&trial, &tracks).is_empty() {
                 *placed = trial;
                 break;
@@ -134,7 +134,7 @@ fn row(devices: &[Device], kind: Kind, direct: &str, placed: &mut Vec<Terminal>)
 }
 
 fn row_end(strips: &[Strip]) -> i64 {
-    strips.iter().map(|s| s.activ().x1).max().unwrap_or(0) + crate::devices::GATE_REACH
+    strips.iter().map(|s| s.activ().x1).max().unwrap_or(0) + GATE_REACH
 }
 
 pub fn layout(name: &str) -> Cell {
@@ -161,15 +161,15 @@ pub fn layout(name: &str) -> Cell {
     let nmos = row(NMOS, Kind::N, "VSS", &mut terminals);
 
     let res_end = slot.iter().max().copied().unwrap_or(0);
-    let supply_x = row_end(&nmos).max(row_end(&pmos)).max(res_end) + crate::route::STUB_PITCH;
-    let needed = supply_x + crate::route::STUB_PITCH + EDGE;
+    let supply_x = row_end(&nmos).max(row_end(&pmos)).max(res_end) + STUB_PITCH;
+    let needed = supply_x + STUB_PITCH + EDGE;
     let steps = (needed + WIDTH_STEP - 1) / WIDTH_STEP;
     let mut cell = tile(name, steps);
 
     for (strips, supply) in [(&nmos, "VSS"), (&pmos, "VDD")] {
         for s in strips.iter() {
             s.draw(&mut cell);
-            s.reach_gates(&mut cell, true);
+            reach_gates(&mut cell, s, true);
             for (i, net) in s.columns.iter().enumerate() {
                 if *net == supply {
                     let column = s.sd_metal(i);
@@ -204,7 +204,7 @@ pub fn layout(name: &str) -> Cell {
 
     // supplies onto their tracks from the rails, at the tile's right end
     terminals.push(terminal("VSS", supply_x, RAIL / 2, true));
-    terminals.push(terminal("VDD", supply_x + crate::route::STUB_PITCH, HEIGHT - RAIL / 2, true));
+    terminals.push(terminal("VDD", supply_x + STUB_PITCH, HEIGHT - RAIL / 2, true));
 
     connect(&mut cell, &terminals, &tracks(), &["VRFN", "VRFP"]);
     cell

@@ -3,6 +3,7 @@ use geom::{Cell, Rect};
 use crate::devices::{snap, via, Side, Strip, BAR_HEIGHT};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
+use crate::route::to_track;
 use crate::rules::*;
 use crate::slice::*;
 
