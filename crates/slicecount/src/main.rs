@@ -162,3 +162,53 @@ fn main() -> ExitCode {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    /// Modules lowest first, each with its sources; a module imports only those of a lower rank.
+    const LAYERS: &[(usize, &str, &str)] = &[
+        (0, "rules", include_str!("rules.rs")),
+        (0, "layers", include_str!("layers.rs")),
+        (1, "devices", include_str!("devices.rs")),
+        (2, "slice", include_str!("slice.rs")),
+        (3, "route", include_str!("route.rs")),
+        (4, "lef", include_str!("lef.rs")),
+        (4, "rails", include_str!("rails.rs")),
+        (5, "cells", include_str!("cells/mod.rs")),
+        (5, "cells", include_str!("cells/bias.rs")),
+        (5, "cells", include_str!("cells/buf.rs")),
+    ];
+
+    /// First path segment after every `crate::`, in use lines and inline paths alike.
+    fn imports(source: &str) -> Vec<&str> {
+        let mut out = Vec::new();
+        for (at, _) in source.match_indices("crate::") {
+            let rest = &source[at + "crate::".len()..];
+            let group = match rest.strip_prefix('{') {
+                Some(inner) => inner[..inner.find('}').unwrap_or(inner.len())].split(',').collect(),
+                None => vec![rest],
+            };
+            for item in group {
+                let item = item.trim_start();
+                let end = item.find(|c: char| !(c.is_alphanumeric() || c == '_')).unwrap_or(item.len());
+                if end > 0 {
+                    out.push(&item[..end]);
+                }
+            }
+        }
+        out
+    }
+
+    #[test]
+    fn imports_run_downward() {
+        let rank = |name: &str| LAYERS.iter().find(|l| l.1 == name).map(|l| l.0);
+        for &(level, module, source) in LAYERS {
+            for target in imports(source) {
+                let Some(below) = rank(target) else { panic!("{module} imports {target}, which has no rank") };
+                assert!(target == module || below < level, "{module} imports {target} from its own rank or above");
+            }
+        }
+        let sample = "use crate::{slice::m3_y, rules::*};\nlet x = crate::route::GATE_REACH;";
+        assert_eq!(imports(sample), ["slice", "rules", "route"]);
+    }
+}
