@@ -43,9 +43,11 @@ pub const PSD_J: Rule = rule("pSD.j", 300, "pSD space to NFET gate");
 pub const PSD_N: Rule = rule("pSD.n", 180, "pSD enclosure of p-type poly resistor");
 
 pub const EXTB_A: Rule = rule("EXTB.a", 310, "EXTBlock width");
+pub const EXTB_B: Rule = rule("EXTB.b", 310, "EXTBlock space");
 pub const EXTB_C: Rule = rule("EXTB.c", 310, "EXTBlock space to pSD");
 
 pub const SAL_A: Rule = rule("Sal.a", 420, "SalBlock width");
+pub const SAL_B: Rule = rule("Sal.b", 420, "SalBlock space");
 pub const SAL_C: Rule = rule("Sal.c", 200, "SalBlock extension over GatPoly");
 pub const SAL_D: Rule = rule("Sal.d", 200, "SalBlock space to unrelated Activ or GatPoly");
 pub const SAL_E: Rule = rule("Sal.e", 200, "SalBlock space to Cont");
@@ -97,9 +99,9 @@ pub const JMAX_CNT_UA: Rule = rule("JMAXCNT", 300, "current per Cont");
 
 pub const TABLE: &[Rule] = &[
     GRID, NW_A, NW_B, NW_C, NW_D, NW_E, NW_F, ACT_A, ACT_B, ACT_C, ACT_D, GAT_A, GAT_B, GAT_C, GAT_D, GAT_E, PSD_A,
-    PSD_B, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I, PSD_J, PSD_N, EXTB_A, EXTB_C, SAL_A, SAL_C, SAL_D, SAL_E, CNT_A,
-    CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G2, RPPD_A, RPPD_B, RPPD_C, RPPD_D, RPPD_E, M1_A, M1_B, M1_C1, M1_D,
-    M1_E, V1_A, V1_B, V1_C, V1_C1, MN_A, MN_B, MN_C1, MN_D, MN_E, VN_A, VN_B, VN_C, VN_C1, LU_A, LU_B,
+    PSD_B, PSD_C, PSD_C1, PSD_D, PSD_D1, PSD_I, PSD_J, PSD_N, EXTB_A, EXTB_B, EXTB_C, SAL_A, SAL_B, SAL_C, SAL_D,
+    SAL_E, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G2, RPPD_A, RPPD_B, RPPD_C, RPPD_D, RPPD_E, M1_A, M1_B,
+    M1_C1, M1_D, M1_E, V1_A, V1_B, V1_C, V1_C1, MN_A, MN_B, MN_C1, MN_D, MN_E, VN_A, VN_B, VN_C, VN_C1, LU_A, LU_B,
     JMAX_M1_UA_PER_UM, IMAX_M1_UA, JMAX_VIA1_UA, JMAX_CNT_UA,
 ];
 
