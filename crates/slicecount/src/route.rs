@@ -8,7 +8,7 @@ use geom::{Cell, Rect};
 use crate::devices::{lone_via, via, Strip};
 use crate::layers::*;
 use crate::rules::*;
-use crate::slice::{m2_path, m3_y, M2_WIDTH, M3_WIDTH};
+use crate::slice::{m2_path, m3_y, HEIGHT, M2_WIDTH, M3_WIDTH};
 
 /// A point on Metal1 that joins a net; `m1_along_x` sets the way its Via1's Metal1 endcap points.
 #[derive(Clone, Debug, PartialEq)]
@@ -107,9 +107,12 @@ pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String
             lone_via(cell, VIA1, t.x, t.y, (false, false));
         }
         via(cell, VIA2, t.x, y3, (false, true));
+        // a short stub grows upward to the least area, or downward where the upper edge stops it
         let (low, high) = (t.y.min(y3), t.y.max(y3));
         let least = MN_D.value / M2_WIDTH - M2_WIDTH;
-        let high = if high - low < least { low + least } else { high };
+        let top = HEIGHT - MN_B.value / 2 - M2_WIDTH / 2;
+        let high = if high - low < least { (low + least).min(top.max(high)) } else { high };
+        let low = low.min(high - least);
         cell.rect(METAL2, Rect::new(t.x - M2_WIDTH / 2, low - M2_WIDTH / 2, t.x + M2_WIDTH / 2, high + M2_WIDTH / 2));
         let entry = reach.entry(t.net.as_str()).or_insert((t.x, t.x));
         entry.0 = entry.0.min(t.x);
