@@ -111,9 +111,114 @@ pub fn wire(cell: &mut Cell, layer: Layer, width: i64, points: &[(i64, i64)]) {
     }
 }
 
+/// Least distance of a shape on `layer` from an edge it does not run across: half the layer's
+/// spacing, so that two tiles meet with the whole spacing between them. PolyRes and pin shapes lie
+/// on their GatPoly or metal and take its clearance. Tiles draw no other layer but the prBoundary.
+#[cfg(test)]
+pub fn edge_clearance(layer: Layer) -> Option<i64> {
+    let spacing = match layer {
+        NWELL => NW_B,
+        ACTIV => ACT_B,
+        GATPOLY | POLYRES => GAT_B,
+        PSD => PSD_B,
+        EXTBLOCK => EXTB_B,
+        SALBLOCK => SAL_B,
+        CONT => CNT_B,
+        METAL1 | METAL1_PIN => M1_B,
+        VIA1 => V1_B,
+        METAL2 | METAL2_PIN | METAL3 | METAL3_PIN => MN_B,
+        VIA2 => VN_B,
+        _ => return None,
+    };
+    Some(spacing.value / 2)
+}
+
+/// Shapes nearer an edge of `tile` than their clearance, one line each. A shape that spans the
+/// tile's width runs across the left and right edges, and across the lower or upper edge too
+/// where it lies along it. P+ Activ in the NWell keeps NW.c from the edges where a lone tile's
+/// NWell ends.
+#[cfg(test)]
+pub fn edge_faults(shapes: &[(Layer, Rect)], tile: Rect) -> Vec<String> {
+    let mut faults = Vec::new();
+    for &(layer, r) in shapes {
+        if layer == PR_BOUNDARY {
+            continue;
+        }
+        let Some(clearance) = edge_clearance(layer) else {
+            faults.push(format!("{} {r:?} is on a layer tiles do not draw", name(layer)));
+            continue;
+        };
+        let p_in_well = layer == ACTIV
+            && shapes.iter().any(|s| s.0 == PSD && s.1.overlaps(&r))
+            && shapes.iter().any(|s| s.0 == NWELL && s.1.contains(&r));
+        let well_end = if p_in_well { clearance.max(NW_C.value) } else { clearance };
+        let spans = r.x0 <= tile.x0 && r.x1 >= tile.x1;
+        let edges = [
+            ("left", r.x0 - tile.x0, spans, well_end),
+            ("right", tile.x1 - r.x1, spans, well_end),
+            ("lower", r.y0 - tile.y0, spans && r.y0 <= tile.y0, clearance),
+            ("upper", tile.y1 - r.y1, spans && r.y1 >= tile.y1, well_end),
+        ];
+        for (edge, gap, across, least) in edges {
+            if !across && gap < least {
+                faults.push(format!("{} {r:?} is {gap} nm from the {edge} edge, under {least}", name(layer)));
+            }
+        }
+    }
+    faults
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn faults_of(shapes: &[(Layer, Rect)]) -> usize {
+        edge_faults(shapes, Rect::new(0, 0, 1920, HEIGHT)).len()
+    }
+
+    #[test]
+    fn edge_check_takes_each_layer_to_its_clearance() {
+        let (width, size) = (1920, 400);
+        let layers = [
+            NWELL, ACTIV, GATPOLY, POLYRES, PSD, EXTBLOCK, SALBLOCK, CONT, METAL1, METAL1_PIN, VIA1, METAL2, METAL2_PIN,
+            VIA2, METAL3, METAL3_PIN,
+        ];
+        for layer in layers {
+            let clearance = edge_clearance(layer).unwrap();
+            for (gap, faults) in [(clearance, 0), (clearance - GRID.value, 1)] {
+                let squares = [
+                    Rect::new(gap, 2000, gap + size, 2000 + size),
+                    Rect::new(width - gap - size, 2000, width - gap, 2000 + size),
+                    Rect::new(800, gap, 800 + size, gap + size),
+                    Rect::new(800, HEIGHT - gap - size, 800 + size, HEIGHT - gap),
+                ];
+                for square in squares {
+                    assert_eq!(faults_of(&[(layer, square)]), faults, "{layer} {square:?}");
+                }
+            }
+        }
+        assert_eq!(faults_of(&[(METAL4, Rect::new(800, 2000, 1200, 2400))]), 1);
+    }
+
+    #[test]
+    fn bands_run_across_only_the_edges_they_lie_along() {
+        assert_eq!(faults_of(&[(METAL1, Rect::new(0, 0, 1920, RAIL))]), 0);
+        assert_eq!(faults_of(&[(METAL1, Rect::new(0, HEIGHT - RAIL, 1920, HEIGHT))]), 0);
+        assert_eq!(faults_of(&[(METAL3, Rect::new(0, 105, 1920, 305))]), 0);
+        assert_eq!(faults_of(&[(METAL3, Rect::new(0, 100, 1920, 300))]), 1);
+        assert_eq!(faults_of(&[(METAL1, Rect::new(200, 0, 1720, RAIL))]), 1);
+    }
+
+    #[test]
+    fn p_activ_in_the_nwell_keeps_nw_c_from_the_well_ends() {
+        let well = (NWELL, Rect::new(0, NWELL_BOTTOM, 1920, HEIGHT));
+        let implant = (PSD, Rect::new(0, PSD_PMOS.0, 1920, PSD_PMOS.1));
+        for (x0, faults) in [(NW_C.value, 0), (NW_C.value - GRID.value, 1)] {
+            let activ = (ACTIV, Rect::new(x0, PMOS_FLOOR, x0 + 500, PMOS_CEILING));
+            assert_eq!(faults_of(&[well, implant, activ]), faults);
+            assert_eq!(faults_of(&[well, activ]), 0);
+        }
+    }
 
     #[test]
     fn heights_are_the_documented_ones() {

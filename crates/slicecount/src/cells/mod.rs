@@ -27,6 +27,7 @@ mod tests {
     use super::*;
     use crate::layers::PR_BOUNDARY;
     use crate::rules::GRID;
+    use crate::slice::edge_faults;
 
     #[test]
     fn every_shape_is_on_the_grid_and_inside_the_tile() {
@@ -39,6 +40,16 @@ mod tests {
                 }
                 assert!(boundary.contains(rect), "{name}: {layer} {rect:?} leaves the tile");
             }
+        }
+    }
+
+    #[test]
+    fn every_shape_keeps_its_clearance_from_the_edges() {
+        for name in NAMES {
+            let design = build(name).unwrap();
+            let boundary = design.cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
+            let faults = edge_faults(&design.cell.shapes, boundary);
+            assert!(faults.is_empty(), "{name}:\n{}", faults.join("\n"));
         }
     }
 
