@@ -53,10 +53,37 @@ sources on the supply run straight to their rail.
 Abutment
 --------
 
-Every shape that does not run across the edge keeps half its layer's spacing from the left and
-right edges: Activ 0.105, GatPoly 0.09, Cont 0.09, Metal1 0.09, Metal2 and Metal3 0.105, Via1
-and Via2 0.11. P+ Activ keeps 0.31 from a left or right edge, because a lone tile's NWell ends
-there.
+Tiles abut left to right. Bit slices stack with every other one mirrored, so a tile's upper edge
+meets the upper edge of a mirrored tile and its lower edge the lower edge of another. The rails,
+the NWell, both pSD bands and the VRFN and VRFP tracks span the tile's width and run across its
+left and right edges on purpose. The VSS rail and the pSD over the ptap1 also run across the
+lower edge, and the VDD rail and the NWell across the upper edge.
+
+Every other shape keeps half its layer's spacing from each edge that it does not run across, so
+that two tiles meet with the whole spacing between them. The clearance is the same at all four
+edges.
+
+========  =========  ======
+layer     clearance  rule
+========  =========  ======
+NWell     0.31       NW.b
+Activ     0.105      Act.b
+GatPoly   0.09       Gat.b
+pSD       0.155      pSD.b
+EXTBlock  0.155      EXTB.b
+SalBlock  0.21       Sal.b
+Cont      0.09       Cnt.b
+Metal1    0.09       M1.b
+Via1      0.11       V1.b
+Metal2    0.105      Mn.b
+Via2      0.11       Vn.b
+Metal3    0.105      Mn.b
+========  =========  ======
+
+PolyRes lies inside its GatPoly and a pin shape on its metal, so each keeps that layer's
+clearance. Apart from the prBoundary, tiles draw no other layer. P+ Activ in the NWell keeps 0.31
+(NW.c) from the left, right and upper edges, because a lone tile's NWell ends there. A cargo test
+draws every cell and holds each of its shapes to these clearances.
 
 Rail current
 ------------
