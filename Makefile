@@ -6,18 +6,25 @@ VENV := build/venv
 STAGE :=
 timed = $(if $(STAGE),$(STAGE) $(1))
 PYTHON := $(VENV)/bin/python
+SETUP := build/setup.ok
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all cells lvs abstracts views check test cargo-test pytest signoff clean
+.PHONY: all setup cells lvs abstracts views check test cargo-test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lvs abstracts
 
-$(SLICECOUNT): $(SOURCES)
+# apt packages and a check of the tools, once per build folder
+setup: $(SETUP)
+$(SETUP): .ci/install
+	.ci/install
+	touch $@
+
+$(SLICECOUNT): $(SOURCES) | $(SETUP)
 	cargo build --release --locked
 	touch $@
 
@@ -39,14 +46,14 @@ views: abstracts
 	mkdir -p views/lef
 	cp $(LEF) views/lef/
 
-$(VENV)/ok: tests/requirements.txt
+$(VENV)/ok: tests/requirements.txt | $(SETUP)
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r tests/requirements.txt
 	touch $@
 
 check: cargo-test pytest signoff
 
-cargo-test:
+cargo-test: $(SETUP)
 	$(call timed,cargo-test) cargo test --release --locked
 
 pytest: all $(VENV)/ok

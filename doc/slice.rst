@@ -34,8 +34,8 @@ Wells, implants and ties
 ========================  =================================================================
 item                      value
 ========================  =================================================================
-ptap1                     Activ 0.12 to 0.42, 0.64 long, centred in x, under VSS
-ntap1                     Activ 7.02 to 7.32, 0.64 long, centred in x, under VDD
+ptap1                     Activ 0.12 to 0.42, the tile's width less 0.30 at each end, under VSS
+ntap1                     Activ 7.02 to 7.32, the tile's width less 0.30 at each end, under VDD
 pSD over the ptap1        0 to 0.45, full width
 NWell                     5.00 to 7.56, full width
 pSD over the PMOS         5.00 to 6.99, full width
@@ -90,13 +90,12 @@ Rail current
 
 The SG13G2 Process Specification, section 2.15, allows 1 mA per micrometre of Metal1 wider than
 0.36 um, 0.36 mA on narrower lines, 0.4 mA per Via1 and 0.3 mA per contact, each for 11 years at
-105 C. A shared rail (1.00 um) therefore carries at most 1.00 mA, and an outer rail of a column
-(0.50 um) at most 0.50 mA. With the unit tail current of 50 uA, a shared rail segment between two
+105 C. The library takes 105 C as its lifetime temperature, so these limits apply as given, and
+the slow corner's 125 C bounds timing alone. A shared rail (1.00 um) therefore carries at most
+1.00 mA, and an outer rail of a column (0.50 um) at most 0.50 mA. With the unit tail current of 50 uA, a shared rail segment between two
 Metal4 supply straps may serve 20 unit tails of the two rows together.
 
 The rail check in ``crates/slicecount/src/rails.rs`` sums the constant tail currents of every
 tile between two straps on each segment, both rows of a shared rail included, and fails past the
 limit. It counts each tile whole on its segment, which bounds the share each strap delivers from
-above. Its tests hold a case at the limit and one 0.1 uA past it. The process specification gives
-no figure at 125 C, the slow corner's temperature, for this process, so the check applies the
-105 C figure, and signoff/pending carries that gap.
+above. Its tests hold a case at the limit and one 0.1 uA past it.

@@ -9,7 +9,22 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 | `make` | draws every cell, extracts it through `signoff extract` and writes its LEF abstract |
 | `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
 
+Both commands install what they use on a fresh machine: the first run of either calls `.ci/install`, which installs the Debian packages (make, patch, time, git, python3-venv) and stops if a tool below is missing, and `make check` builds the Python venv in build/venv.
+
 After a layout change, `make views` copies the new abstracts over views/, and signoff's rebuilt check compares the committed views with every build.
+
+## Calling slicecount
+
+`make` builds the command as `target/release/slicecount`. It can also be installed on the PATH with `cargo install --path crates/slicecount`. It runs from the project's root.
+
+| command | action |
+|---|---|
+| `slicecount cell NAME` | writes build/gds/NAME.gds and its polygon manifest |
+| `slicecount lvs NAME` | draws the cell and runs `signoff extract`, which writes build/extracted/NAME.spice |
+| `slicecount abstract NAME` | writes the LEF abstract build/lef/NAME.lef |
+| `slicecount rails FILE` | sums the tail currents on every segment of a rail description and fails past the limit |
+| `slicecount list` | lists the cells it can draw |
+| `slicecount rules` | prints the rule table the generators draw from |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run takes minutes.
 
