@@ -18,6 +18,9 @@ SETTLE_PS = 300
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+MOS_TERMINALS = ("d", "g", "s", "b")
+
 
 class HandCheckError(Exception):
     pass
@@ -38,29 +41,105 @@ def read_netlist(path):
         raise HandCheckError(f"{path}: {error}") from error
 
 
-def wiring_capacitance(path, net="Y"):
-    """Sum of the extracted wiring capacitors Cw* with one terminal on net."""
-    total = 0.0
-    found = 0
-    for number, line in enumerate(read_netlist(path).splitlines(), 1):
+class Subcircuit:
+    """Ports, transistors, wire resistors and wiring capacitors of one extracted subcircuit."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.devices = []
+        self.resistors = []
+        self.capacitors = []
+
+    def nets(self):
+        names = set(self.ports)
+        for device in self.devices:
+            names.update(device["nodes"].values() if device["model"] in MOS_MODELS else device["nodes"])
+        for _, first, second, _ in self.resistors + self.capacitors:
+            names.update((first, second))
+        return names
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def two_terminal(fields, where):
+    if len(fields) < 4:
+        raise HandCheckError(f"{where}: element without a value: {' '.join(fields)!r}")
+    try:
+        value = spice_number(fields[3])
+    except HandCheckError as error:
+        raise HandCheckError(f"{where}: {error}") from error
+    if value <= 0:
+        raise HandCheckError(f"{where}: {fields[0]} of {value}")
+    return fields[0], fields[1], fields[2], value
+
+
+def parse_subcircuit(text, name, source="netlist"):
+    subcircuit = None
+    for number, line in enumerate(logical_lines(text), 1):
         fields = line.split()
-        if not fields or not fields[0].lower().startswith("cw"):
+        where = f"{source}:{number}"
+        if not fields or fields[0].startswith("*"):
             continue
-        if len(fields) < 4:
-            raise HandCheckError(f"{path}:{number}: capacitor without a value: {line!r}")
-        if net not in fields[1:3]:
+        keyword = fields[0].lower()
+        if subcircuit is None:
+            if keyword == ".subckt" and len(fields) >= 2 and fields[1] == name:
+                subcircuit = Subcircuit(name, fields[2:])
             continue
-        try:
-            value = spice_number(fields[3])
-        except HandCheckError as error:
-            raise HandCheckError(f"{path}:{number}: {error}") from error
-        if value <= 0:
-            raise HandCheckError(f"{path}:{number}: capacitor of {value} F")
-        total += value
-        found += 1
+        if keyword == ".ends":
+            return subcircuit
+        if keyword.startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise HandCheckError(f"{where}: instance without a subcircuit: {line!r}")
+            model = nodes.pop()
+            if model in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise HandCheckError(f"{where}: {model} with {len(nodes)} terminals: {line!r}")
+                nodes = dict(zip(MOS_TERMINALS, nodes))
+            subcircuit.devices.append({"name": fields[0], "nodes": nodes, "model": model, "parameters": [field for field in fields[1:] if "=" in field]})
+        elif keyword.startswith("r"):
+            subcircuit.resistors.append(two_terminal(fields, where))
+        elif keyword.startswith("c"):
+            subcircuit.capacitors.append(two_terminal(fields, where))
+        elif not keyword.startswith("."):
+            raise HandCheckError(f"{where}: unknown element {fields[0]!r}")
+    raise HandCheckError(f"{source}: no complete subcircuit {name}")
+
+
+def net_pieces(subcircuit, net):
+    """The net and every piece joined to it through extracted wire resistors."""
+    if net not in subcircuit.nets():
+        raise HandCheckError(f"{subcircuit.name} has no net {net}")
+    pieces = {net}
+    grown = True
+    while grown:
+        grown = False
+        for _, first, second, _ in subcircuit.resistors:
+            if (first in pieces) != (second in pieces):
+                pieces.update((first, second))
+                grown = True
+    return pieces
+
+
+def wiring_on(subcircuit, net):
+    """(capacitor, piece of the other terminal, farads) for every wiring capacitor with one terminal on the net."""
+    pieces = net_pieces(subcircuit, net)
+    found = []
+    for name, first, second, value in subcircuit.capacitors:
+        if (first in pieces) != (second in pieces):
+            found.append((name, second if first in pieces else first, value))
     if not found:
-        raise HandCheckError(f"{path}: no wiring capacitor on {net}")
-    return total
+        raise HandCheckError(f"{subcircuit.name}: no wiring capacitor on {net}")
+    return found
 
 
 def device_subcircuit(text, name, new_name):
@@ -80,16 +159,20 @@ def device_subcircuit(text, name, new_name):
     raise HandCheckError(f"no complete subcircuit {name}")
 
 
-def load_device(text, output="Y", gate="VRFP", supply="VDD"):
-    """Terminals and parameters of the PMOS load between output and supply, gate on gate."""
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] != "sg13_lv_pmos":
+def load_devices(subcircuit, output="Y", gate="VRFP", supply="VDD"):
+    """PMOS loads from output to supply with their gates on gate; a wide load may be extracted as several."""
+    outputs, gates, supplies = (net_pieces(subcircuit, net) for net in (output, gate, supply))
+    found = []
+    for device in subcircuit.devices:
+        if device["model"] not in MOS_MODELS or "pmos" not in device["model"]:
             continue
-        drain, gate_net, source, bulk = fields[1:5]
-        if gate_net == gate and {drain, source} == {output, supply} and bulk == supply:
-            return fields[1:5], " ".join(fields[6:])
-    raise HandCheckError(f"no sg13_lv_pmos from {output} to {supply} with its gate on {gate}")
+        nodes = device["nodes"]
+        channel = {nodes["d"] in outputs, nodes["s"] in outputs}
+        if nodes["g"] in gates and channel == {True, False} and {nodes["d"], nodes["s"]} & supplies and nodes["b"] in supplies:
+            found.append(device)
+    if not found:
+        raise HandCheckError(f"no PMOS from {output} to {supply} with its gate on {gate}")
+    return found
 
 
 def read_figures(text, names):
@@ -245,7 +328,7 @@ LOAD = """cml_buf_x1 load resistance at half the swing
 Vdd vdd 0 {{vdd}}
 Xbias vrfp vrfn vdd 0 cml_bias
 Vdrain drain 0 {{vdd - {half_swing}}}
-Xload {terminals} {parameters}
+{loads}
 
 .control
 set num_threads=1
@@ -321,10 +404,13 @@ def measure_bench(files):
     return run_deck(BENCH.format(header=HEADER), ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz"], files)
 
 
-def measure_load(files, swing):
-    terminals, parameters = load_device(files["cml_buf_x1.spice"])
-    nodes = {"Y": "drain", "VRFP": "vrfp", "VDD": "vdd"}
-    deck = LOAD.format(header=HEADER, half_swing=swing / 2, terminals=" ".join(nodes[net] for net in terminals), parameters=f"sg13_lv_pmos {parameters}")
+def measure_load(files, buffer, swing):
+    pieces = {"drain": net_pieces(buffer, "Y"), "vrfp": net_pieces(buffer, "VRFP")}
+    lines = []
+    for device in load_devices(buffer):
+        nodes = [next((name for name, held in pieces.items() if node in held), "vdd") for node in device["nodes"].values()]
+        lines.append(" ".join([device["name"]] + nodes + [device["model"]] + device["parameters"]))
+    deck = LOAD.format(header=HEADER, half_swing=swing / 2, loads="\n".join(lines))
     figures = run_deck(deck, ["load_ua", "vrfp_v"], files)
     if figures["load_ua"] <= 0:
         raise HandCheckError(f"load current of {figures['load_ua']} uA")
@@ -344,11 +430,12 @@ def measure_capacitance(files, swing):
 def hand_check():
     """Measured figures of cml_buf_x1 at typ beside the figures of the hand calculation."""
     files = cell_files()
-    wiring = wiring_capacitance(os.path.join(EXTRACTED, "cml_buf_x1.spice"))
+    buffer = parse_subcircuit(files["cml_buf_x1.spice"], "cml_buf_x1", "cml_buf_x1.spice")
+    wiring = sum(value for _, _, value in wiring_on(buffer, "Y"))
     bench = measure_bench(files)
     swing = bench["swing_mv"] * 1e-3
     tail = bench["tail_ua"] * 1e-6
-    load, vrfp = measure_load(files, swing)
+    load, vrfp = measure_load(files, buffer, swing)
     fanout, drain = measure_capacitance(files, swing)
     capacitance = wiring + 4 * fanout + drain
     tau = load * capacitance

@@ -3,7 +3,7 @@ import os
 import pytest
 
 import handcheck
-from handcheck import TOLERANCE, HandCheckError, device_subcircuit, load_device, read_figures, step_capacitance, verdict, wiring_capacitance, within
+from handcheck import TOLERANCE, HandCheckError, device_subcircuit, load_devices, net_pieces, parse_subcircuit, read_figures, step_capacitance, verdict, wiring_on, within
 
 CASES = os.path.join(handcheck.ROOT, "tests", "cases")
 BENCH_NAMES = ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz"]
@@ -17,6 +17,10 @@ def case(name):
 def read_case(name):
     with open(case(name)) as handle:
         return handle.read()
+
+
+def subcircuit(name):
+    return parse_subcircuit(read_case(name), "cml_buf_x1", name)
 
 
 @pytest.fixture(scope="module")
@@ -61,13 +65,32 @@ def test_nothing_measured_fails():
 
 # extracted netlist
 def test_wiring_on_y_is_summed():
-    assert wiring_capacitance(case("hand_netlist.spice")) == pytest.approx(3.5e-16)
+    found = wiring_on(subcircuit("hand_netlist.spice"), "Y")
+    assert sum(value for _, _, value in found) == pytest.approx(3.5e-16)
 
 
-@pytest.mark.parametrize("name", ["hand_no_wiring_on_y.spice", "hand_bad_value.spice", "no_such_netlist.spice"])
+def test_pieces_of_y_are_joined_by_wire():
+    assert net_pieces(subcircuit("hand_netlist_rc.spice"), "Y") == {"Y", "Y__t0", "Y__t1", "Y__t2"}
+
+
+def test_wiring_on_every_piece_is_summed():
+    found = wiring_on(subcircuit("hand_netlist_rc.spice"), "Y")
+    assert sorted(name for name, _, _ in found) == ["Cw1", "Cw11", "Cw12", "Cw5", "Cw7", "Cw9"]
+    assert sum(value for _, _, value in found) == pytest.approx(4.15e-16)
+
+
+def test_unknown_net_fails():
+    with pytest.raises(HandCheckError):
+        net_pieces(subcircuit("hand_netlist_rc.spice"), "Z")
+
+
+@pytest.mark.parametrize("name", [
+    "hand_no_wiring_on_y.spice", "hand_bad_value.spice", "no_such_netlist.spice",
+    "hand_rc_bad_resistor.spice", "hand_rc_short_device.spice", "hand_rc_no_ends.spice",
+])
 def test_bad_netlist_fails(name):
     with pytest.raises(HandCheckError):
-        wiring_capacitance(case(name))
+        wiring_on(parse_subcircuit(handcheck.read_netlist(case(name)), "cml_buf_x1", name), "Y")
 
 
 def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
@@ -77,14 +100,19 @@ def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_load_is_found():
-    terminals, parameters = load_device(read_case("hand_netlist.spice"))
-    assert terminals == ["Y", "VRFP", "VDD", "VDD"]
-    assert parameters.startswith("ad=0.34p") and "l=0.13u" in parameters
+    loads = load_devices(subcircuit("hand_netlist.spice"))
+    assert [load["name"] for load in loads] == ["X2"]
+    assert list(loads[0]["nodes"].values()) == ["Y", "VRFP", "VDD", "VDD"]
+    assert "l=0.13u" in loads[0]["parameters"]
+
+
+def test_split_load_is_found_whole():
+    assert [load["name"] for load in load_devices(subcircuit("hand_netlist_rc.spice"))] == ["X2", "X6"]
 
 
 def test_missing_load_fails():
     with pytest.raises(HandCheckError):
-        load_device(read_case("hand_no_load.spice"))
+        load_devices(subcircuit("hand_no_load.spice"))
 
 
 def test_device_subcircuit_drops_wiring():
