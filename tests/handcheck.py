@@ -1,3 +1,4 @@
+import heapq
 import math
 import os
 import re
@@ -11,10 +12,14 @@ EXTRACTED = os.path.join(ROOT, "build", "extracted")
 # hand figure over measured figure; a factor of two either way falls outside
 TOLERANCE = (0.6, 1.6)
 
+# wire resistance on the output, against R_L, up to which C_L may be lumped on one node
+WIRE_SHARE = 0.05
+
 VDD = 1.2
 TEMPERATURE = 25
-STEP_PS = 1
-SETTLE_PS = 300
+FANOUT = 4
+HIGH_AT = "2.9n"
+LOW_AT = "4.9n"
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -130,6 +135,27 @@ def net_pieces(subcircuit, net):
     return pieces
 
 
+def wire_resistance(subcircuit, net):
+    """Largest resistance along the wires from the net's port to any of its pieces.
+
+    The shortest path is taken, which is no less than the resistance of the network itself.
+    """
+    pieces = net_pieces(subcircuit, net)
+    distance = {net: 0.0}
+    queue = [(0.0, net)]
+    while queue:
+        resistance, piece = heapq.heappop(queue)
+        if resistance > distance[piece]:
+            continue
+        for _, first, second, value in subcircuit.resistors:
+            if piece in (first, second):
+                other = second if piece == first else first
+                if resistance + value < distance.get(other, math.inf):
+                    distance[other] = resistance + value
+                    heapq.heappush(queue, (resistance + value, other))
+    return max(distance[piece] for piece in pieces)
+
+
 def wiring_on(subcircuit, net):
     """(capacitor, piece of the other terminal, farads) for every wiring capacitor with one terminal on the net."""
     pieces = net_pieces(subcircuit, net)
@@ -142,21 +168,21 @@ def wiring_on(subcircuit, net):
     return found
 
 
-def device_subcircuit(text, name, new_name):
-    """The subcircuit name with its wiring capacitors left out, renamed new_name."""
-    lines = []
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            inside = True
-            lines.append(" ".join([fields[0], new_name] + fields[2:]))
-        elif inside and fields and fields[0].lower() == ".ends":
-            lines.append(".ends " + new_name)
-            return "\n".join(lines) + "\n"
-        elif inside and not (fields and fields[0].lower().startswith("cw")):
-            lines.append(line)
-    raise HandCheckError(f"no complete subcircuit {name}")
+def devices_on(subcircuit, net):
+    """(transistor, its terminals on the net) for every transistor with a terminal on any piece of the net."""
+    pieces = net_pieces(subcircuit, net)
+    found = []
+    for device in subcircuit.devices:
+        if device["model"] not in MOS_MODELS:
+            if pieces & set(device["nodes"]):
+                raise HandCheckError(f"{subcircuit.name}: no capacitance model for {device['name']} ({device['model']}) on {net}")
+            continue
+        terminals = [terminal for terminal, node in device["nodes"].items() if node in pieces]
+        if terminals:
+            found.append((device, terminals))
+    if not found:
+        raise HandCheckError(f"{subcircuit.name}: no transistor on {net}")
+    return found
 
 
 def load_devices(subcircuit, output="Y", gate="VRFP", supply="VDD"):
@@ -205,6 +231,10 @@ def verdict(figure, measured, hand, unit):
     return f"{figure}: measured {measured:.4g} {unit}, hand {hand:.4g} {unit}, hand/measured {ratio:.3f}, allowed {TOLERANCE[0]} to {TOLERANCE[1]}"
 
 
+def lumped(wire, load):
+    return 0 <= wire <= WIRE_SHARE * load
+
+
 def kit_spiceinit():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -215,8 +245,8 @@ def kit_spiceinit():
     return path
 
 
-def run_deck(deck, names, files):
-    """Runs deck in a folder of its own beside copies of files, and reads names from its output."""
+def simulate(deck, files):
+    """Runs deck in a folder of its own beside copies of files, and returns what ngspice printed."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise HandCheckError("ngspice is not on PATH")
@@ -236,6 +266,11 @@ def run_deck(deck, names, files):
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise HandCheckError(f"ngspice exited with {result.returncode}:\n{output[-2000:]}")
+    return output
+
+
+def run_deck(deck, names, files):
+    output = simulate(deck, files)
     try:
         return read_figures(output, names)
     except HandCheckError as error:
@@ -250,6 +285,10 @@ HEADER = f""".lib cornerMOSlv.lib mos_tt
 .param vdd={VDD}
 """
 
+# outer nodes of the buffer under test and of the first fanout, by port
+DUT_NODES = {"A": "a", "A_N": "a_n", "Y": "y", "Y_N": "y_n", "VRFP": "vrfp", "VRFN": "vrfn", "VDD": "vdd_dut", "VSS": "vss_dut"}
+FANOUT_NODES = {"A": "y", "A_N": "y_n", "Y": "out1", "Y_N": "out1_n", "VRFP": "vrfp", "VRFN": "vrfn", "VDD": "vdd", "VSS": "0"}
+
 BENCH = """cml_buf_x1 swing, delay and toggle rate for the hand check
 {header}.param freq=250meg edge=20p
 
@@ -261,21 +300,17 @@ Xbias vrfp vrfn vdd 0 cml_bias
 Vin in 0 pulse({{vdd - vdd/4}} {{vdd}} 1n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
 Vin_n in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 1n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
 Xdriver in in_n a a_n vrfp vrfn vdd 0 cml_buf_x1
-Xdut a a_n y y_n vrfp vrfn vdd_dut vss_dut cml_buf_x1
-Xload1 y y_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
-Xload2 y y_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
-Xload3 y y_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
-Xload4 y y_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
-
+{dut}
+{fanout}
 .control
 set num_threads=1
 
 * levels and both edges at 250 MHz
 tran 1p 5.5n 0 2p
-meas tran y_high find v(y) at=2.9n
-meas tran y_low find v(y) at=4.9n
-meas tran y_n_high find v(y_n) at=4.9n
-meas tran y_n_low find v(y_n) at=2.9n
+meas tran y_high find v(y) at={high}
+meas tran y_low find v(y) at={low}
+meas tran y_n_high find v(y_n) at={low}
+meas tran y_n_low find v(y_n) at={high}
 let swing_y = y_high - y_low
 let swing_y_n = y_n_high - y_n_low
 let swing = swing_y lt swing_y_n ? swing_y : swing_y_n
@@ -288,11 +323,14 @@ meas tran out_fall when v(y)=v(y_n) cross=2
 let delay_rise = out_rise - in_rise
 let delay_fall = out_fall - in_fall
 let delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
+meas tran input_crossing find v(a) at=in_rise
 
 meas tran tail avg i(vtail) from=1n to=5n
 let tail_ua = 1e6 * tail
 print swing_mv delay_ps tail_ua
 
+* levels of the nets that couple to the output, for the Miller weights
+{levels}
 * toggle rate, eight steps of bisection
 setplot const
 let swing_two_thirds = 2 / 3 * tran1.swing
@@ -341,56 +379,101 @@ print load_ua vrfp_v
 .end
 """
 
-# The charge is integrated through the settling after the step, so that the Miller charge drawn while the
-# fanout's own outputs swing is counted with the rest.
-CAPACITANCE = """cml_buf_x1 input and drain capacitance from the charge over one swing
-{header}.include cml_buf_x1_devices.spice
-.param swing={swing} start={start_ps}p step={step_ps}p
-
+# the buffer under test with both inputs at the crossing, and one fanout on its outputs
+OPERATING = """cml_buf_x1 capacitances at the output crossing
+{header}.param crossing={crossing}
 Vdd vdd 0 {{vdd}}
-
-* fanout input, A and A_N stepped in opposition
-Xbias_in vrfp_in vrfn_in vdd 0 cml_bias
-Vin in 0 pwl(0 {{vdd - swing}} {{start}} {{vdd - swing}} {{start + step}} {{vdd}})
-Vin_n in_n 0 pwl(0 {{vdd}} {{start}} {{vdd}} {{start + step}} {{vdd - swing}})
-Xfanout in in_n fanout_y fanout_y_n vrfp_in vrfn_in vdd 0 cml_buf_x1
-
-* own drain without its wiring, inputs at the crossing
-Xbias_drain vrfp_drain vrfn_drain vdd 0 cml_bias
-Vbalance balance 0 {{vdd - swing/2}}
-Vy y 0 pwl(0 {{vdd - swing}} {{start}} {{vdd - swing}} {{start + step}} {{vdd}})
-Xdrain balance balance y y_n vrfp_drain vrfn_drain vdd 0 cml_buf_x1_devices
+Xbias vrfp vrfn vdd 0 cml_bias
+Vcrossing crossing 0 {{crossing}}
+{dut}
+{fanout}
 
 .control
 set num_threads=1
-tran 0.05p {stop_ps}p 0 0.2p
-meas tran in_charge integ i(vin) from={start_ps}p to={stop_ps}p
-meas tran in_before find i(vin) at={before_ps}p
-meas tran in_after find i(vin) at={stop_ps}p
-meas tran drain_charge integ i(vy) from={start_ps}p to={stop_ps}p
-meas tran drain_before find i(vy) at={before_ps}p
-meas tran drain_after find i(vy) at={stop_ps}p
+op
+{probes}
 .endc
 
 .end
 """
 
 
-def step_capacitance(figures, prefix, swing):
-    """Charge into a pin over a step of swing, less the charge its DC current carried, over swing.
+def instance(name, nodes, ports):
+    return " ".join([name] + [nodes[port] for port in ports] + ["cml_buf_x1"])
 
-    ngspice gives a source's current as flowing into the source at its positive node, so the charge
-    into the pin is the negative integral. The DC current is taken as linear in time across the step.
+
+def node(name, nodes, piece):
+    """The ngspice node of a piece inside instance name, whose ports go to nodes."""
+    if piece in nodes:
+        return nodes[piece]
+    return f"{name}.{piece}".lower()
+
+
+def probe(name, device, parameter):
+    # the kit wraps each transistor in a subcircuit around one PSP instance named N<model>
+    return f"@n.{name}.{device['name']}.n{device['model']}[{parameter}]".lower()
+
+
+def miller_weight(levels, reference):
+    """Charge per volt on a capacitor to a net that moves from levels[0] to levels[1] while the reference does."""
+    swing = reference[0] - reference[1]
+    if abs(swing) < 1e-3:
+        raise HandCheckError(f"reference swing of {swing} V")
+    return 1 - (levels[0] - levels[1]) / swing
+
+
+# Every capacitor on the output counts with its Miller weight 1 - dV_other / dV_Y, from the settled
+# levels of the bench: 1 to a quiet net, about 2 to a net that swings the other way.
+def coupling(subcircuit, net, capacitances, weight):
+    """C_L parts of net inside one instance, in farads.
+
+    capacitances gives each transistor's operating point under PSP's names (cjd, cgdol, cdg, ...)
+    with "swapped" set where the extracted drain is the device's source; weight gives each piece's
+    Miller weight.
     """
-    step = STEP_PS * 1e-12
-    settle = SETTLE_PS * 1e-12
-    before = -figures[prefix + "_before"]
-    after = -figures[prefix + "_after"]
-    charge = -figures[prefix + "_charge"] - (before + after) / 2 * step - after * settle
-    capacitance = charge / swing
-    if capacitance <= 0:
-        raise HandCheckError(f"{prefix} capacitance of {capacitance} F")
-    return capacitance
+    parts = {"wiring": 0.0, "junction": 0.0, "gate_drain": 0.0, "gate_source": 0.0, "channel": 0.0}
+    for _, other, value in wiring_on(subcircuit, net):
+        parts["wiring"] += value * weight[other]
+    for device, terminals in devices_on(subcircuit, net):
+        values = capacitances[device["name"]]
+        label = {"d": "s", "s": "d"} if values["swapped"] else {}
+        nodes = device["nodes"]
+        for terminal in terminals:
+            for other in MOS_TERMINALS:
+                if other == terminal:
+                    continue
+                share = weight[nodes[other]]
+                this, that = label.get(terminal, terminal), label.get(other, other)
+                pair = {this, that}
+                part = "channel" if "g" not in pair else "gate_drain" if "d" in pair else "gate_source"
+                parts[part] += values["c" + this + that] * share
+                if "g" in pair and pair != {"g", "b"}:
+                    # overlap and fringe sit outside PSP's intrinsic charges
+                    parts[part] += values["cg" + (pair - {"g"}).pop() + "ol"] * share
+                if that == "b" and this != "g":
+                    parts["junction"] += values["cj" + this] * share
+    return parts
+
+
+# PSP reports its operating point with the drain at the higher voltage of an NMOS and the lower of a
+# PMOS, whatever the extracted netlist calls drain, so both orders are read and the voltages pick one.
+def device_parameters(terminals):
+    """PSP operating-point names that coupling may read for a transistor with these terminals on the net."""
+    names = set()
+    for terminal in terminals:
+        for this in ("g",) if terminal == "g" else ("d", "s"):
+            for that in MOS_TERMINALS:
+                if that != this:
+                    names.add("c" + this + that)
+        names.update(("cgdol", "cgsol"))
+        if terminal != "g":
+            names.update(("cjd", "cjs"))
+    return sorted(names)
+
+
+def swapped(device, drain, source):
+    """Whether the extracted drain, at drain volts, is the source of the device."""
+    return drain < source if "nmos" in device["model"] else drain > source
 
 
 def cell_files():
@@ -400,8 +483,34 @@ def cell_files():
     return files
 
 
-def measure_bench(files):
-    return run_deck(BENCH.format(header=HEADER), ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz"], files)
+def coupled_pieces(subcircuit, net):
+    pieces = {other for _, other, _ in wiring_on(subcircuit, net)}
+    for device, _ in devices_on(subcircuit, net):
+        pieces.update(device["nodes"].values())
+    return sorted(pieces)
+
+
+def measure_bench(files, buffer):
+    watched = [("xdut", DUT_NODES, piece) for piece in coupled_pieces(buffer, "Y")]
+    watched += [("xload1", FANOUT_NODES, piece) for piece in coupled_pieces(buffer, "A")]
+    weights = {"xdut": {}, "xload1": {}}
+    for name, nodes, piece in watched:
+        if node(name, nodes, piece) == "0":
+            weights[name][piece] = 1.0
+    watched = [(name, nodes, piece) for name, nodes, piece in watched if piece not in weights[name]]
+    levels = []
+    for index, (name, nodes, piece) in enumerate(watched):
+        levels.append(f"meas tran level{index}_high find v({node(name, nodes, piece)}) at={HIGH_AT}")
+        levels.append(f"meas tran level{index}_low find v({node(name, nodes, piece)}) at={LOW_AT}")
+    fanout = [instance(f"Xload{index}", dict(FANOUT_NODES, Y=f"out{index}", Y_N=f"out{index}_n"), buffer.ports) for index in range(1, FANOUT + 1)]
+    deck = BENCH.format(header=HEADER, dut=instance("Xdut", DUT_NODES, buffer.ports), fanout="\n".join(fanout), levels="\n".join(levels) + "\n", high=HIGH_AT, low=LOW_AT)
+    names = ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz", "y_high", "y_low", "input_crossing"]
+    names += [f"level{index}_{state}" for index in range(len(watched)) for state in ("high", "low")]
+    figures = run_deck(deck, names, files)
+    reference = (figures["y_high"], figures["y_low"])
+    for index, (name, _, piece) in enumerate(watched):
+        weights[name][piece] = miller_weight((figures[f"level{index}_high"], figures[f"level{index}_low"]), reference)
+    return figures, weights
 
 
 def measure_load(files, buffer, swing):
@@ -417,30 +526,68 @@ def measure_load(files, buffer, swing):
     return (swing / 2) / (figures["load_ua"] * 1e-6), figures["vrfp_v"]
 
 
-def measure_capacitance(files, swing):
-    files = dict(files)
-    files["cml_buf_x1_devices.spice"] = device_subcircuit(files["cml_buf_x1.spice"], "cml_buf_x1", "cml_buf_x1_devices")
-    start_ps = 100
-    deck = CAPACITANCE.format(header=HEADER, swing=swing, step_ps=STEP_PS, start_ps=start_ps, before_ps=start_ps - 10, stop_ps=start_ps + STEP_PS + SETTLE_PS)
-    names = [prefix + part for prefix in ("in", "drain") for part in ("_charge", "_before", "_after")]
+def measure_capacitances(files, buffer, crossing):
+    """Terminal capacitances of every transistor on Y in the buffer and on A in a fanout, from ngspice's operating point."""
+    instances = {
+        "xdut": dict(DUT_NODES, A="crossing", A_N="crossing", VDD="vdd", VSS="0"),
+        "xload": dict(FANOUT_NODES, Y="out", Y_N="out_n"),
+    }
+    wanted = [("xdut", device, terminals) for device, terminals in devices_on(buffer, "Y")]
+    wanted += [("xload", device, terminals) for device, terminals in devices_on(buffer, "A")]
+    probes, names, keys = [], [], []
+    for index, (name, device, terminals) in enumerate(wanted):
+        for parameter in device_parameters(terminals):
+            keys.append((name, device["name"], parameter, f"device{index}_{parameter}"))
+            probes.append(f"let device{index}_{parameter} = {probe(name, device, parameter)}")
+        for terminal in ("d", "s"):
+            keys.append((name, device["name"], terminal, f"device{index}_{terminal}"))
+            probes.append(f"let device{index}_{terminal} = v({node(name, instances[name], device['nodes'][terminal])})")
+    names = [vector for _, _, _, vector in keys]
+    probes.append("print " + " ".join(names))
+    dut = instance("Xdut", instances["xdut"], buffer.ports)
+    fanout = instance("Xload", instances["xload"], buffer.ports)
+    deck = OPERATING.format(header=HEADER, crossing=crossing, dut=dut, fanout=fanout, probes="\n".join(probes))
     figures = run_deck(deck, names, files)
-    return step_capacitance(figures, "in", swing), step_capacitance(figures, "drain", swing)
+    capacitances = {"xdut": {}, "xload": {}}
+    for name, device, parameter, vector in keys:
+        capacitances[name].setdefault(device, {})[parameter] = figures[vector]
+    for name, device, _ in wanted:
+        values = capacitances[name][device["name"]]
+        values["swapped"] = swapped(device, values["d"], values["s"])
+    return capacitances
 
 
 def hand_check():
     """Measured figures of cml_buf_x1 at typ beside the figures of the hand calculation."""
     files = cell_files()
     buffer = parse_subcircuit(files["cml_buf_x1.spice"], "cml_buf_x1", "cml_buf_x1.spice")
-    wiring = sum(value for _, _, value in wiring_on(buffer, "Y"))
-    bench = measure_bench(files)
-    swing = bench["swing_mv"] * 1e-3
+    bench, weights = measure_bench(files, buffer)
     tail = bench["tail_ua"] * 1e-6
-    load, vrfp = measure_load(files, buffer, swing)
-    fanout, drain = measure_capacitance(files, swing)
-    capacitance = wiring + 4 * fanout + drain
+    load, vrfp = measure_load(files, buffer, bench["swing_mv"] * 1e-3)
+    capacitances = measure_capacitances(files, buffer, bench["input_crossing"])
+    own = coupling(buffer, "Y", capacitances["xdut"], weights["xdut"])
+    fanout = coupling(buffer, "A", capacitances["xload"], weights["xload1"])
+    parts = {
+        # extracted capacitors, weighted by the bench's levels
+        "wiring": own["wiring"],
+        "fanout_wiring": FANOUT * fanout["wiring"],
+        # ngspice operating point at the crossing, weighted likewise
+        "junction": own["junction"],
+        "own_gate_drain": own["gate_drain"] + own["gate_source"],
+        "own_channel": own["channel"],
+        "fanout_gate_drain": FANOUT * fanout["gate_drain"],
+        "fanout_gate_source": FANOUT * (fanout["gate_source"] + fanout["channel"] + fanout["junction"]),
+    }
+    capacitance = sum(parts.values())
     tau = load * capacitance
+    wire = max(wire_resistance(buffer, "Y"), wire_resistance(buffer, "A"))
     return {
         "measured": {"swing_mv": bench["swing_mv"], "delay_ps": bench["delay_ps"], "toggle_ghz": bench["toggle_ghz"]},
         "hand": {"swing_mv": 1e3 * tail * load, "delay_ps": 1e12 * 0.69 * tau, "toggle_ghz": 1e-9 / (4 * tau * math.atanh(2 / 3))},
-        "parts": {"tail_ua": bench["tail_ua"], "load_ohm": load, "vrfp_v": vrfp, "wiring_ff": 1e15 * wiring, "fanout_ff": 1e15 * fanout, "drain_ff": 1e15 * drain, "load_ff": 1e15 * capacitance, "tau_ps": 1e12 * tau},
+        "parts": {
+            "tail_ua": bench["tail_ua"], "load_ohm": load, "vrfp_v": vrfp, "wire_ohm": wire,
+            "load_ff": 1e15 * capacitance, "tau_ps": 1e12 * tau,
+            **{name + "_ff": 1e15 * value for name, value in parts.items()},
+            "plain_wiring_ff": 1e15 * sum(value for _, _, value in wiring_on(buffer, "Y")),
+        },
     }

@@ -3,7 +3,10 @@ import os
 import pytest
 
 import handcheck
-from handcheck import TOLERANCE, HandCheckError, device_subcircuit, load_devices, net_pieces, parse_subcircuit, read_figures, step_capacitance, verdict, wiring_on, within
+from handcheck import (
+    TOLERANCE, WIRE_SHARE, HandCheckError, coupling, devices_on, load_devices, lumped, miller_weight, net_pieces,
+    parse_subcircuit, read_figures, swapped, verdict, wire_resistance, wiring_on, within,
+)
 
 CASES = os.path.join(handcheck.ROOT, "tests", "cases")
 BENCH_NAMES = ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz"]
@@ -28,7 +31,17 @@ def buffer():
     return handcheck.hand_check()
 
 
-# The single-pole hand rate is 1.9 times the measured one, because the triode load's resistance
+def describe(parts):
+    return (
+        f"; I_B {parts['tail_ua']:.2f} uA, R_L {parts['load_ohm']:.0f} ohm with VRFP at {parts['vrfp_v']:.3f} V,"
+        f" C_L {parts['load_ff']:.2f} fF: wiring {parts['wiring_ff']:.3f} ({parts['plain_wiring_ff']:.3f} unweighted),"
+        f" junctions {parts['junction_ff']:.3f}, own gate-drain {parts['own_gate_drain_ff']:.3f}, own channel {parts['own_channel_ff']:.3f},"
+        f" fanout wiring {parts['fanout_wiring_ff']:.3f}, fanout gate-drain {parts['fanout_gate_drain_ff']:.3f},"
+        f" fanout gate-source and bulk {parts['fanout_gate_source_ff']:.3f}; tau {parts['tau_ps']:.1f} ps"
+    )
+
+
+# The single-pole hand rate is 1.8 times the measured one, because the triode load's resistance
 # rises over the falling edge. The miss is listed in signoff/pending as hand_check:buf_toggle,
 # and strict marking fails the run once the comparison holds, so the row cannot go stale.
 TOGGLE_MISS = pytest.mark.xfail(strict=True, reason="listed miss hand_check:buf_toggle in signoff/pending")
@@ -38,13 +51,12 @@ TOGGLE_MISS = pytest.mark.xfail(strict=True, reason="listed miss hand_check:buf_
 def test_buffer_matches_hand(buffer, figure):
     measured = buffer["measured"][figure]
     hand = buffer["hand"][figure]
+    assert within(measured, hand), verdict(figure, measured, hand, UNITS[figure]) + describe(buffer["parts"])
+
+
+def test_output_wire_is_lumped(buffer):
     parts = buffer["parts"]
-    message = verdict(figure, measured, hand, UNITS[figure]) + (
-        f"; I_B {parts['tail_ua']:.2f} uA, R_L {parts['load_ohm']:.0f} ohm with VRFP at {parts['vrfp_v']:.3f} V,"
-        f" C_L {parts['load_ff']:.2f} fF (wiring {parts['wiring_ff']:.3f}, four inputs of {parts['fanout_ff']:.3f}, drain {parts['drain_ff']:.3f}),"
-        f" tau {parts['tau_ps']:.1f} ps"
-    )
-    assert within(measured, hand), message
+    assert lumped(parts["wire_ohm"], parts["load_ohm"]), f"wire of {parts['wire_ohm']:.1f} ohm against R_L of {parts['load_ohm']:.0f} ohm"
 
 
 # tolerance bounds
@@ -63,6 +75,11 @@ def test_nothing_measured_fails():
     assert not within(0.0, 1.0)
 
 
+@pytest.mark.parametrize("factor, inside", [(WIRE_SHARE * 0.99, True), (WIRE_SHARE * 1.01, False)])
+def test_wire_share_bounds(factor, inside):
+    assert lumped(factor * 5400, 5400) is inside
+
+
 # extracted netlist
 def test_wiring_on_y_is_summed():
     found = wiring_on(subcircuit("hand_netlist.spice"), "Y")
@@ -79,6 +96,12 @@ def test_wiring_on_every_piece_is_summed():
     assert sum(value for _, _, value in found) == pytest.approx(4.15e-16)
 
 
+def test_wire_resistance_follows_the_path():
+    netlist = subcircuit("hand_netlist_rc.spice")
+    assert wire_resistance(netlist, "Y") == pytest.approx(25.6)
+    assert wire_resistance(subcircuit("hand_netlist.spice"), "Y") == 0
+
+
 def test_unknown_net_fails():
     with pytest.raises(HandCheckError):
         net_pieces(subcircuit("hand_netlist_rc.spice"), "Z")
@@ -86,11 +109,13 @@ def test_unknown_net_fails():
 
 @pytest.mark.parametrize("name", [
     "hand_no_wiring_on_y.spice", "hand_bad_value.spice", "no_such_netlist.spice",
-    "hand_rc_bad_resistor.spice", "hand_rc_short_device.spice", "hand_rc_no_ends.spice",
+    "hand_rc_bad_resistor.spice", "hand_rc_short_device.spice", "hand_rc_no_ends.spice", "hand_rc_resistor_on_y.spice",
 ])
 def test_bad_netlist_fails(name):
     with pytest.raises(HandCheckError):
-        wiring_on(parse_subcircuit(handcheck.read_netlist(case(name)), "cml_buf_x1", name), "Y")
+        netlist = parse_subcircuit(handcheck.read_netlist(case(name)), "cml_buf_x1", name)
+        wiring_on(netlist, "Y")
+        devices_on(netlist, "Y")
 
 
 def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
@@ -115,24 +140,46 @@ def test_missing_load_fails():
         load_devices(subcircuit("hand_no_load.spice"))
 
 
-def test_device_subcircuit_drops_wiring():
-    text = device_subcircuit(read_case("hand_netlist.spice"), "cml_buf_x1", "cml_buf_x1_devices")
-    lines = text.splitlines()
-    assert lines[0].startswith(".subckt cml_buf_x1_devices A A_N Y Y_N")
-    assert lines[-1] == ".ends cml_buf_x1_devices"
-    assert sum(line.startswith("X") for line in lines) == 5
-    assert not any(line.lower().startswith("cw") for line in lines)
+def test_transistors_on_the_output():
+    netlist = subcircuit("hand_netlist_rc.spice")
+    assert [(device["name"], terminals) for device, terminals in devices_on(netlist, "Y")] == [("X2", ["d"]), ("X6", ["s"]), ("X4", ["d"])]
+    assert [(device["name"], terminals) for device, terminals in devices_on(netlist, "A")] == [("X3", ["g"])]
 
 
 def test_unknown_subcircuit_fails():
     with pytest.raises(HandCheckError):
-        device_subcircuit(read_case("hand_netlist.spice"), "cml_bias", "cml_bias_devices")
+        parse_subcircuit(read_case("hand_netlist.spice"), "cml_bias")
+
+
+@pytest.mark.parametrize("model, drain, source, expected", [
+    ("sg13_lv_nmos", 1.08, 0.35, False),
+    ("sg13_lv_nmos", 0.35, 1.08, True),
+    ("sg13_lv_pmos", 1.08, 1.2, False),
+    ("sg13_lv_pmos", 1.2, 1.08, True),
+])
+def test_drain_follows_the_voltages(model, drain, source, expected):
+    assert swapped({"model": model}, drain, source) is expected
+
+
+# Miller weights
+@pytest.mark.parametrize("levels, expected", [((0.3, 0.3), 1.0), ((0.9, 1.2), 2.0), ((1.2, 0.9), 0.0)])
+def test_miller_weight(levels, expected):
+    assert miller_weight(levels, (1.2, 0.9)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("swing, fails", [(0.99e-3, True), (1.01e-3, False)])
+def test_reference_swing_bound(swing, fails):
+    if fails:
+        with pytest.raises(HandCheckError):
+            miller_weight((0.3, 0.3), (1.2, 1.2 - swing))
+    else:
+        assert miller_weight((0.3, 0.3), (1.2, 1.2 - swing)) == pytest.approx(1.0)
 
 
 # ngspice output
 def test_figures_are_read():
     figures = read_figures(read_case("hand_bench.txt"), BENCH_NAMES)
-    assert figures == {"swing_mv": 277.0623, "delay_ps": 47.471, "tail_ua": 65.13893, "toggle_ghz": 3.8125}
+    assert figures == {"swing_mv": 366.3787, "delay_ps": 49.765, "tail_ua": 68.82583, "toggle_ghz": 3.53125}
 
 
 @pytest.mark.parametrize("name", ["hand_bench_missing.txt", "hand_bench_garbled.txt", "hand_bench_nan.txt"])
@@ -153,20 +200,58 @@ def test_missing_kit_fails(monkeypatch):
         handcheck.run_deck("empty\n.end\n", ["swing_mv"], {})
 
 
-# charge over a step
-def step_figures(capacitance, swing, before, after):
-    """What ngspice would print for a linear capacitor beside DC currents before and after the step."""
-    step = handcheck.STEP_PS * 1e-12
-    settle = handcheck.SETTLE_PS * 1e-12
-    charge = capacitance * swing + (before + after) / 2 * step + after * settle
-    return {"pin_charge": -charge, "pin_before": -before, "pin_after": -after}
+# measurements on ngspice output that the decks wrote for hand_netlist_rc.spice
+@pytest.fixture
+def replay(monkeypatch):
+    def use(name):
+        monkeypatch.setattr(handcheck, "simulate", lambda deck, files: read_case(name))
+    return use
 
 
-def test_step_capacitance_removes_dc_current():
-    figures = step_figures(2e-15, 0.3, 28e-6, -33e-6)
-    assert step_capacitance(figures, "pin", 0.3) == pytest.approx(2e-15, rel=1e-9)
+def test_bench_levels_give_weights(replay):
+    replay("hand_bench.txt")
+    figures, weights = handcheck.measure_bench({}, subcircuit("hand_netlist_rc.spice"))
+    assert figures["input_crossing"] == pytest.approx(1.038228)
+    assert weights["xdut"]["Y_N__t0"] == pytest.approx(1.9706, abs=1e-4)
+    assert weights["xdut"]["A_N__t0"] == pytest.approx(1.8949, abs=1e-4)
+    assert weights["xdut"]["VDD__t0"] == pytest.approx(1.0)
+    assert weights["xload1"]["VSS"] == 1.0
 
 
-def test_negative_capacitance_fails():
+@pytest.mark.parametrize("name", ["hand_bench_no_level.txt", "hand_bench_no_swing.txt"])
+def test_bad_bench_levels_fail(replay, name):
+    replay(name)
     with pytest.raises(HandCheckError):
-        step_capacitance(step_figures(-1e-16, 0.3, 0.0, 0.0), "pin", 0.3)
+        handcheck.measure_bench({}, subcircuit("hand_netlist_rc.spice"))
+
+
+def test_capacitances_at_the_crossing(replay):
+    replay("hand_operating.txt")
+    capacitances = handcheck.measure_capacitances({}, subcircuit("hand_netlist_rc.spice"), 1.038228)
+    assert capacitances["xdut"]["X2"]["swapped"] is False
+    assert capacitances["xdut"]["X6"]["swapped"] is True
+    assert capacitances["xload"]["X3"]["swapped"] is True
+    assert capacitances["xdut"]["X4"]["cjd"] == pytest.approx(2.780239e-16)
+
+
+@pytest.mark.parametrize("name", ["hand_operating_garbled.txt", "hand_operating_missing.txt"])
+def test_bad_operating_output_fails(replay, name):
+    replay(name)
+    with pytest.raises(HandCheckError):
+        handcheck.measure_capacitances({}, subcircuit("hand_netlist_rc.spice"), 1.038228)
+
+
+def test_coupling_takes_the_physical_drain(replay):
+    netlist = subcircuit("hand_netlist_rc.spice")
+    replay("hand_bench.txt")
+    _, weights = handcheck.measure_bench({}, netlist)
+    replay("hand_operating.txt")
+    capacitances = handcheck.measure_capacitances({}, netlist, 1.038228)
+    own = coupling(netlist, "Y", capacitances["xdut"], weights["xdut"])
+    fanout = coupling(netlist, "A", capacitances["xload"], weights["xload1"])
+    # X6 has its extracted source on Y, so its drain junction is read
+    assert own["junction"] == pytest.approx(1.932179e-16 + 1.932308e-16 + 2.780239e-16, rel=1e-4)
+    # X3 has its extracted source on the fanout's Y_N, which swings against A
+    assert fanout["gate_drain"] == pytest.approx((4.138813e-18 + 4.338888e-16) * weights["xload1"]["Y_N__t0"])
+    assert fanout["gate_source"] == pytest.approx((2.181088e-16 + 4.526109e-16) * weights["xload1"]["tail__t0"] + 1.777387e-17 * weights["xload1"]["VSS__t0"])
+    assert fanout["wiring"] == pytest.approx(1.7e-16 * weights["xload1"]["A_N__t0"] + 8e-17 * weights["xload1"]["Y_N__t0"] + 1.2e-16)
