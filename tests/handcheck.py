@@ -361,19 +361,22 @@ print toggle_ghz
 .end
 """
 
-LOAD = """cml_buf_x1 load resistance at half the swing
-{header}
+# one copy of the load carries the tail current, the other sits at the output's low level
+LOAD = """cml_buf_x1 load at the tail current and at the low level
+{header}.param tail={tail} low={low}
 Vdd vdd 0 {{vdd}}
 Xbias vrfp vrfn vdd 0 cml_bias
-Vdrain drain 0 {{vdd - {half_swing}}}
-{loads}
+Itail forced 0 {{tail}}
+Vlow low 0 {{low}}
+{forced}
+{held}
 
 .control
 set num_threads=1
 op
-let load_ua = 1e6 * i(vdrain)
-let vrfp_v = v(vrfp)
-print load_ua vrfp_v
+let forced_v = v(forced)
+{conductances}
+print forced_v {names}
 .endc
 
 .end
@@ -513,17 +516,38 @@ def measure_bench(files, buffer):
     return figures, weights
 
 
-def measure_load(files, buffer, swing):
-    pieces = {"drain": net_pieces(buffer, "Y"), "vrfp": net_pieces(buffer, "VRFP")}
-    lines = []
-    for device in load_devices(buffer):
-        nodes = [next((name for name, held in pieces.items() if node in held), "vdd") for node in device["nodes"].values()]
-        lines.append(" ".join([device["name"]] + nodes + [device["model"]] + device["parameters"]))
-    deck = LOAD.format(header=HEADER, half_swing=swing / 2, loads="\n".join(lines))
-    figures = run_deck(deck, ["load_ua", "vrfp_v"], files)
-    if figures["load_ua"] <= 0:
-        raise HandCheckError(f"load current of {figures['load_ua']} uA")
-    return (swing / 2) / (figures["load_ua"] * 1e-6), figures["vrfp_v"]
+# R_L is the load's drop at the full tail current over that current: the drop that the replica bias
+# sets through VRFP, and the one linear resistor for which I_B R_L is the swing of a fully steered
+# pair. The chord to half the swing would take the triode load near its least resistance.
+# The falling edge ends on another resistance: the pair sinks a fixed current while the load's
+# current flattens as its drop grows, so Y settles onto its low level through the load's incremental
+# resistance there, 1 / gds, well above R_L. The rising edge ends near zero drop, where the load is
+# at its least resistance. The hand figures keep the one R_L for both edges.
+def measure_load(files, buffer, tail, low):
+    """R_L from the load carrying the tail current, and the load's incremental resistance at the low level."""
+    loads = load_devices(buffer)
+    pieces = {net: net_pieces(buffer, net) for net in ("Y", "VRFP", "VDD")}
+
+    def copy(prefix, output):
+        lines = []
+        for device in loads:
+            nodes = [output if node in pieces["Y"] else "vrfp" if node in pieces["VRFP"] else "vdd" for node in device["nodes"].values()]
+            lines.append(" ".join([f"X{prefix}_{device['name']}"] + nodes + [device["model"]] + device["parameters"]))
+        return "\n".join(lines)
+
+    conductances, names = [], []
+    for index, device in enumerate(loads):
+        conductances.append(f"let conductance{index} = @n.xheld_{device['name']}.n{device['model']}[gds]".lower())
+        names.append(f"conductance{index}")
+    deck = LOAD.format(header=HEADER, tail=tail, low=low, forced=copy("forced", "forced"), held=copy("held", "low"), conductances="\n".join(conductances), names=" ".join(names))
+    figures = run_deck(deck, ["forced_v"] + names, files)
+    drop = VDD - figures["forced_v"]
+    if drop <= 0 or tail <= 0:
+        raise HandCheckError(f"load drop of {drop} V at {tail} A")
+    conductance = sum(figures[name] for name in names)
+    if conductance <= 0:
+        raise HandCheckError(f"load conductance of {conductance} S at the low level")
+    return drop / tail, 1 / conductance
 
 
 def measure_capacitances(files, buffer, crossing):
@@ -563,7 +587,7 @@ def hand_check():
     buffer = parse_subcircuit(files["cml_buf_x1.spice"], "cml_buf_x1", "cml_buf_x1.spice")
     bench, weights = measure_bench(files, buffer)
     tail = bench["tail_ua"] * 1e-6
-    load, vrfp = measure_load(files, buffer, bench["swing_mv"] * 1e-3)
+    load, low_level = measure_load(files, buffer, tail, bench["y_low"])
     capacitances = measure_capacitances(files, buffer, bench["input_crossing"])
     own = coupling(buffer, "Y", capacitances["xdut"], weights["xdut"])
     fanout = coupling(buffer, "A", capacitances["xload"], weights["xload1"])
@@ -585,7 +609,7 @@ def hand_check():
         "measured": {"swing_mv": bench["swing_mv"], "delay_ps": bench["delay_ps"], "toggle_ghz": bench["toggle_ghz"]},
         "hand": {"swing_mv": 1e3 * tail * load, "delay_ps": 1e12 * 0.69 * tau, "toggle_ghz": 1e-9 / (4 * tau * math.atanh(2 / 3))},
         "parts": {
-            "tail_ua": bench["tail_ua"], "load_ohm": load, "vrfp_v": vrfp, "wire_ohm": wire,
+            "tail_ua": bench["tail_ua"], "load_ohm": load, "low_level_ohm": low_level, "wire_ohm": wire,
             "load_ff": 1e15 * capacitance, "tau_ps": 1e12 * tau,
             **{name + "_ff": 1e15 * value for name, value in parts.items()},
             "plain_wiring_ff": 1e15 * sum(value for _, _, value in wiring_on(buffer, "Y")),

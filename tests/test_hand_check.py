@@ -33,7 +33,7 @@ def buffer():
 
 def describe(parts):
     return (
-        f"; I_B {parts['tail_ua']:.2f} uA, R_L {parts['load_ohm']:.0f} ohm with VRFP at {parts['vrfp_v']:.3f} V,"
+        f"; I_B {parts['tail_ua']:.2f} uA, R_L {parts['load_ohm']:.0f} ohm (load at the low level {parts['low_level_ohm']:.0f} ohm),"
         f" C_L {parts['load_ff']:.2f} fF: wiring {parts['wiring_ff']:.3f} ({parts['plain_wiring_ff']:.3f} unweighted),"
         f" junctions {parts['junction_ff']:.3f}, own gate-drain {parts['own_gate_drain_ff']:.3f}, own channel {parts['own_channel_ff']:.3f},"
         f" fanout wiring {parts['fanout_wiring_ff']:.3f}, fanout gate-drain {parts['fanout_gate_drain_ff']:.3f},"
@@ -41,13 +41,7 @@ def describe(parts):
     )
 
 
-# The single-pole hand rate is 1.8 times the measured one, because the triode load's resistance
-# rises over the falling edge. The miss is listed in signoff/pending as hand_check:buf_toggle,
-# and strict marking fails the run once the comparison holds, so the row cannot go stale.
-TOGGLE_MISS = pytest.mark.xfail(strict=True, reason="listed miss hand_check:buf_toggle in signoff/pending")
-
-
-@pytest.mark.parametrize("figure", ["swing_mv", "delay_ps", pytest.param("toggle_ghz", marks=TOGGLE_MISS)])
+@pytest.mark.parametrize("figure", ["swing_mv", "delay_ps", "toggle_ghz"])
 def test_buffer_matches_hand(buffer, figure):
     measured = buffer["measured"][figure]
     hand = buffer["hand"][figure]
@@ -223,6 +217,20 @@ def test_bad_bench_levels_fail(replay, name):
     replay(name)
     with pytest.raises(HandCheckError):
         handcheck.measure_bench({}, subcircuit("hand_netlist_rc.spice"))
+
+
+def test_load_resistances(replay):
+    replay("hand_load.txt")
+    load, low_level = handcheck.measure_load({}, subcircuit("hand_netlist_rc.spice"), 68.82583e-6, 0.8131533)
+    assert load == pytest.approx((1.2 - 0.7698156) / 68.82583e-6)
+    assert low_level == pytest.approx(1 / (2 * 2.866672e-5))
+
+
+@pytest.mark.parametrize("name", ["hand_load_above_supply.txt", "hand_load_missing.txt", "hand_load_negative.txt"])
+def test_bad_load_output_fails(replay, name):
+    replay(name)
+    with pytest.raises(HandCheckError):
+        handcheck.measure_load({}, subcircuit("hand_netlist_rc.spice"), 68.82583e-6, 0.8131533)
 
 
 def test_capacitances_at_the_crossing(replay):
