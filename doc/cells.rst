@@ -5,8 +5,8 @@ Each MCML cell is a LEF block of the slice, with its wells tied inside. Its sche
 ``cells/NAME.spice``, its layout is drawn by ``slicecount cell NAME``, and its abstract is
 ``views/lef/NAME.lef``. The figures below come from ``signoff run signoff/cml.toml``, which
 simulates the benches on the netlists that ``signoff extract`` writes. They were read from
-``build/signoff/cml/spec/values.csv`` of the run made on 2026-12-20 at the commit that adds this
-page.
+``build/signoff/cml/spec/values.csv`` of the run made on 2026-12-20 at the commit that moved
+extraction to wire resistance (``parasitics = "rc"``).
 
 cml_bias
 --------
@@ -34,14 +34,14 @@ The tile is 48.48 um wide (366.5 um\ :sup:`2`). Most of it is the 80 um of rppd 
 ==================================================  ==========  ==========
 figure                                              typ         slow
 ==================================================  ==========  ==========
-replica swing (mV)                                  298.8       273.0
-start-up after a 10 ns ramp (ns)                    11.7        13.2
-overshoot after the ramp (%)                        1.30        0.91
-settling from the start of a 1 ms ramp (us)         991.6       992.5
-settling after VRFN is released from VSS (ns)       5.7         7.2
-start-up with 60 tiles and 300 fF per net (ns)      15.8        23.1
-overshoot with 60 tiles and 300 fF per net (%)      0.014       0.049
-supply current (uA)                                 206.6       148.5
+replica swing (mV)                                  302.6       275.7
+start-up after a 10 ns ramp (ns)                    11.8        13.2
+overshoot after the ramp (%)                        1.33        0.97
+settling from the start of a 1 ms ramp (us)         991.6       992.4
+settling after VRFN is released from VSS (ns)       5.8         7.2
+start-up with 60 tiles and 300 fF per net (ns)      15.7        22.6
+overshoot with 60 tiles and 300 fF per net (%)      0.014       0.046
+supply current (uA)                                 204.0       146.9
 ==================================================  ==========  ==========
 
 cml_buf_x1
@@ -68,18 +68,22 @@ cml_buf_x1 and the output loaded by four cml_buf_x1 inputs.
 ==================================================  ==========  ==========
 figure                                              typ         slow
 ==================================================  ==========  ==========
-DC output swing (mV)                                277.1       245.8
-delay, slower edge (ps)                             47.5        64.6
-toggle rate, two thirds of the swing (GHz)          3.81        2.86
-tail and supply current (uA)                        65.1        44.4
+DC output swing (mV)                                288.8       254.4
+delay, slower edge (ps)                             49.1        66.5
+toggle rate, two thirds of the swing (GHz)          3.67        2.76
+tail and supply current (uA)                        64.6        44.1
 ==================================================  ==========  ==========
 
 A second simulation in ``tests/test_hand_check.py`` compares these figures at typ with a hand
-calculation from the extracted netlist. I_B R_L is 0.85 times the measured swing and
-0.69 R_L C_L is 0.62 times the measured delay, within the test's bounds of 0.6 to 1.6. The toggle
-rate from 1 / (4 R_L C_L atanh(2/3)) is 1.9 times the measured one, outside those bounds, and is
-listed in signoff/pending. The falling output settles with a time constant of about 80 ps against the
-43 ps of R_L C_L, because the triode load's resistance rises over the swing.
+calculation from the extracted netlist. R_L is the load's drop at the tail current over that
+current, 5.39 kohm at 64.6 uA. C_L is 12.7 fF, the sum of the wiring on every piece of Y and of the
+fanout's inputs, the drain junctions and gate capacitances of the buffer's own devices at the
+output crossing, and the gate capacitances of the four fanout inputs, each capacitor weighted by
+how far its other net moves against Y, so that the gate-drain capacitances of the pairs count about
+twice. I_B R_L is 1.21 times the measured swing, 0.69 R_L C_L is 0.96 times the measured delay,
+and 1 / (4 R_L C_L atanh(2/3)) is 1.23 times the measured toggle rate, all within the test's bounds
+of 0.6 to 1.6. The falling output settles onto its low level through the load's incremental
+resistance there, 11.1 kohm, which the single-pole model leaves out.
 
 Twenty mismatch samples of the schematic at the slow corner spread the swing with a standard
 deviation of 41 mV, from 162 to 323 mV, which signoff/pending lists until a row with samples is

@@ -21,7 +21,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
      - buf_toggle is at least 2.5 GHz and dff_toggle at least 4 GHz, both by the two-thirds swing criterion. A gate's toggle rate is compared with 1 / (4 τ · atanh(2/3)), and 1 / (2 t_d) is kept for the divide-by-2 flip-flop alone.
-     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison misses: the hand rate is 1.9 times the measured one, because the triode load's resistance rises over the falling edge, and the miss is listed as ``hand_check:buf_toggle``. dff_toggle and its 1 / (2 t_d) check come with cml_dff (pending ``cml:spec:dff_toggle``).
+     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). dff_toggle and its 1 / (2 t_d) check come with cml_dff (pending ``cml:spec:dff_toggle``).
    * - 3
      - cml_pdly3 switched only its weight-1, 2 and 4 tails, so code 0 left no tail current, no swing and no delay. The monotonic row would fail a clean copy, and the code-bit fault could not turn a passing item into a failing one.
      - high
@@ -90,8 +90,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - P1
      - The hand toggle rate of cml_buf_x1, 1 / (4 τ · atanh(2/3)) with τ = R_L · C_L from the extracted netlist, is 7.3 GHz at typ against the measured 3.8 GHz, a ratio of 1.9. The falling output settles with about 80 ps against the 43 ps of R_L · C_L, because the triode load's resistance rises over the swing.
      - low
-     - None yet. buf_toggle is met at both corners, and the swing and delay comparisons hold. The single-pole model with R_L at half the swing does not describe the falling edge.
-     - tests/test_hand_check.py, whose toggle case is a strict expected failure, listed as ``hand_check:buf_toggle``.
+     - The hand check reads the netlist extracted with wire resistance. C_L counts every capacitor on every piece of Y and of the fanout's inputs, with the devices' junction, overlap and intrinsic capacitances at the output crossing, each weighted by how far its other net moves against Y, so the gate-drain capacitances of the pairs count about twice; C_L is 12.7 fF. R_L is the load's drop at the tail current over that current, the resistance that the replica bias sets, 5.39 kohm against 3.69 kohm for the chord to half the swing. The hand toggle rate is then 4.53 GHz against the measured 3.67 GHz, a ratio of 1.23. The falling edge still ends on the load's incremental resistance at the low level, 11.1 kohm, which the single-pole model leaves out.
+     - tests/test_hand_check.py, whose swing, delay and toggle comparisons hold within 0.6 to 1.6.
    * - P2
      - Twenty mismatch samples of the cml_buf_x1 schematic at the slow corner spread the swing with a standard deviation of 41 mV, from 162 to 323 mV, so some samples fall below the 230 mV floor. Doubling the area of the pair, the tail or the loads cut it only to 34 to 38 mV.
      - medium
