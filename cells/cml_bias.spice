@@ -1,13 +1,17 @@
 .subckt cml_bias VRFP VRFN VDD VSS
-* reference current and tail diode
-XR1 VDD VRFN VSS rppd w=0.5u l=16u
-XM1 VRFN VRFN VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
+* reference current and tail diode, two tail units
+XR1 VDD VRFN VSS rppd w=0.5u l=8u
+XM1 VRFN VRFN VSS VSS sg13_lv_nmos w=16u l=1u ng=1
 
-* replica half-circuit, its inputs at VDD and VDD - VDD/4
-XM2 rep VRFP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM3 rep VDD rep_tail VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-XM4 VDD target rep_tail VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
-XM5 rep_tail VRFN VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
+* replica, eight copies of the buffer with A at VDD and A_N at VDD - VDD/4
+Xrep1 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep2 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep3 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep4 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep5 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep6 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep7 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
+Xrep8 VDD target rep_off rep VRFP VRFN VDD VSS cml_buf_x1
 
 * target at VDD - VDD/4
 XR2 VDD target VSS rppd w=0.5u l=16u
@@ -15,18 +19,27 @@ XR3 target divider_1 VSS rppd w=0.5u l=16u
 XR4 divider_1 divider_2 VSS rppd w=0.5u l=16u
 XR5 divider_2 VSS VSS rppd w=0.5u l=16u
 
-* amplifier
-XM6 amp_tail VRFN VSS VSS sg13_lv_nmos w=0.5u l=0.25u ng=1
-XM7 mirror_a target amp_tail VSS sg13_lv_nmos w=4u l=0.3u ng=1
-XM8 mirror_b rep amp_tail VSS sg13_lv_nmos w=4u l=0.3u ng=1
-XM9 mirror_a mirror_a VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XM10 mirror_b mirror_b VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XM11 sink mirror_a VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XM12 VRFP mirror_b VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-* the output sink is 10% wider than its diode to make up for its lower drain voltage
-XM13 sink sink VSS VSS sg13_lv_nmos w=0.9u l=0.5u ng=1
-XM14 VRFP sink VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* level shift of VDD and the replica's high output
+XM2 VDD VDD f_vdd VSS sg13_lv_nmos w=8u l=2u ng=1
+XM3 VDD rep_off f_off VSS sg13_lv_nmos w=8u l=2u ng=1
+XM4 f_vdd VRFN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XM5 f_off VRFN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* amplifier, two input pairs on one mirror; the low-output pair has the larger tail
+XM6 amp_d rep tail_a VSS sg13_lv_nmos w=8u l=1u ng=1
+XM7 amp_x target tail_a VSS sg13_lv_nmos w=8u l=1u ng=1
+XM8 amp_d f_vdd tail_b VSS sg13_lv_nmos w=8u l=1u ng=1
+XM9 amp_x f_off tail_b VSS sg13_lv_nmos w=8u l=1u ng=1
+XM10 tail_a VRFN VSS VSS sg13_lv_nmos w=6u l=2u ng=1
+XM11 tail_b VRFN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XM12 amp_d amp_d VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1
+XM13 amp_x amp_d VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1
+
+* output follower
+XM14 VDD amp_x VRFP VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XM15 VRFP VRFN VSS VSS sg13_lv_nmos w=8u l=1u ng=1
 
 * compensation
-XM15 VSS VRFP VSS VSS sg13_lv_nmos w=4u l=6u ng=1
+XM16 VSS amp_x VSS VSS sg13_lv_nmos w=6u l=6u ng=1
+XM17 VSS VRFP VSS VSS sg13_lv_nmos w=12u l=5u ng=1
 .ends cml_bias
