@@ -32,6 +32,8 @@ pub struct Strip {
     pub split: bool,
     /// Bars lengthened to one side, keyed by the run's first finger: negative pulls left.
     pub pulls: Vec<(usize, i64)>,
+    /// Width, centred on each bar, that its contacts and Metal1 keep to when set.
+    pub bar_span: Option<i64>,
 }
 
 /// Positions of contacts of pitch Cnt.a + Cnt.b centred in a span, given the enclosure at both ends.
@@ -51,7 +53,7 @@ pub fn snap(value: i64) -> i64 {
 
 impl Strip {
     pub fn new(width: i64, x: i64, y: i64, gate: Side) -> Self {
-        Strip { width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new() }
+        Strip { width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new(), bar_span: None }
     }
 
     /// Source/drain nets and gates in order: net, gate, net, gate, ..., net.
@@ -127,10 +129,21 @@ impl Strip {
         }
     }
 
+    /// Contact positions along a bar.
+    fn bar_contacts(&self, bar: Rect) -> Vec<i64> {
+        match self.bar_span {
+            Some(span) if span < bar.width() => {
+                let x0 = snap(bar.cx() - span / 2);
+                contact_row(x0, x0 + span, CNT_D.value)
+            }
+            _ => contact_row(bar.x0, bar.x1, CNT_D.value),
+        }
+    }
+
     /// Metal1 over a bar's contacts.
     pub fn gate_metal(&self, first: usize, last: usize) -> Rect {
         let bar = self.bar(first, last);
-        let xs = contact_row(bar.x0, bar.x1, CNT_D.value);
+        let xs = self.bar_contacts(bar);
         let (y0, y1) = self.bar_contact_y();
         Rect::new(xs[0] - M1_C1.value, y0, xs[xs.len() - 1] + CNT_A.value + M1_C1.value, y1)
     }
@@ -157,7 +170,7 @@ impl Strip {
         for (first, last, _) in self.runs() {
             let bar = self.bar(first, last);
             cell.rect(GATPOLY, bar);
-            for x in contact_row(bar.x0, bar.x1, CNT_D.value) {
+            for x in self.bar_contacts(bar) {
                 cell.rect(CONT, Rect::new(x, cy0, x + CNT_A.value, cy0 + CNT_A.value));
             }
             cell.rect(METAL1, self.gate_metal(first, last));
@@ -359,6 +372,16 @@ mod tests {
         assert_eq!(pulled.bar(0, 0).x0, plain.bar(0, 0).x0 - 100);
         assert_eq!(pulled.gate_metal(0, 0).cx(), plain.gate_metal(0, 0).cx() - 50);
         assert_eq!(pulled.bar(2, 2), plain.bar(2, 2));
+    }
+
+    #[test]
+    fn bar_span_keeps_contacts_to_the_middle() {
+        let wide = Strip::new(2000, 0, 0, Side::Above).chain(&["a", "b"], &[(1000, "G")]);
+        let narrow = Strip { bar_span: Some(600), ..wide.clone() };
+        assert_eq!(wide.gate_metal(0, 0).width(), 3 * CNT_A.value + 2 * CNT_B.value + 2 * M1_C1.value);
+        let metal = narrow.gate_metal(0, 0);
+        assert_eq!(metal.width(), CNT_A.value + 2 * M1_C1.value);
+        assert_eq!(metal.cx(), wide.bar(0, 0).cx());
     }
 
     #[test]

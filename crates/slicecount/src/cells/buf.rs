@@ -1,13 +1,13 @@
 use geom::{Cell, Rect};
 
-use crate::devices::{snap, via, Side, Strip, BAR_HEIGHT};
+use crate::devices::{lone_via, via, Side, Strip, BAR_CONT_GAP};
 use crate::layers::*;
 use crate::lef::{port, Direction, Port, Use};
 use crate::route::to_track;
 use crate::rules::*;
 use crate::slice::*;
 
-/// Finger widths and lengths in nm; the schematic cells/cml_buf_x1.spice gives the same devices.
+/// Finger widths and lengths in nm; cells/cml_buf_x1.spice gives the devices they add up to.
 pub struct Sizes {
     pub pair_w: i64,
     pub pair_l: i64,
@@ -17,7 +17,23 @@ pub struct Sizes {
     pub load_l: i64,
 }
 
-pub const X1: Sizes = Sizes { pair_w: 900, pair_l: 130, tail_w: 1000, tail_l: 250, load_w: 1000, load_l: 130 };
+/// Two pair fingers a side, four tail fingers, one finger a load.
+pub const X1: Sizes = Sizes { pair_w: 600, pair_l: 130, tail_w: 2000, tail_l: 1000, load_w: 1350, load_l: 200 };
+
+pub const STEPS: i64 = 13;
+
+/// Metal2 tracks of the pins.
+const A_TRACK: i64 = 3;
+const Y_N_TRACK: i64 = 5;
+const Y_TRACK: i64 = 7;
+const A_N_TRACK: i64 = 9;
+
+/// Contact span on each tail bar, which keeps the bars' Metal1 clear of the S columns.
+const TAIL_PAD: i64 = 700;
+
+/// Pin spans, each long enough to hold a Via2 on three Metal3 tracks.
+const INPUT_PIN: (i64, i64) = (3400, 4600);
+const OUTPUT_PIN: (i64, i64) = (3900, 5900);
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -33,27 +49,28 @@ pub fn ports() -> Vec<Port> {
 }
 
 pub fn layout(name: &str, sizes: &Sizes) -> Cell {
-    let steps = 7;
-    let mut cell = tile(name, steps);
-    let width = steps * WIDTH_STEP;
-    let centre = width / 2;
+    let mut cell = tile(name, STEPS);
+    let centre = STEPS * WIDTH_STEP / 2;
 
-    // tail, split bars let the S column pass between them
+    // tail, a bar to each finger so that the S columns pass between them
     let mut tail = Strip::new(sizes.tail_w, 0, NMOS_FLOOR, Side::Above)
-        .chain(&["VSS", "S", "VSS"], &[(sizes.tail_l, "VRFN"), (sizes.tail_l, "VRFN")]);
+        .chain(&["VSS", "S", "VSS", "S", "VSS"], &[(sizes.tail_l, "VRFN"); 4]);
     tail.split = true;
-    tail.x = centre - (tail.sd_x(1) - tail.x);
-    let clear = M1_B.value + CNT_A.value / 2 + CNT_A.value / 2 + M1_C1.value - (CNT_F.value + CNT_A.value / 2 + sizes.tail_l / 2);
-    if clear > 0 {
-        let pull = 2 * snap(clear + GRID.value / 2);
-        tail.pulls = vec![(0, -pull), (1, pull)];
-    }
+    tail.bar_span = Some(TAIL_PAD);
+    tail.x = centre - (tail.sd_x(2) - tail.x);
 
-    // input pair, S under the same column as the tail's
-    let pair_y = tail.activ().y1 + BAR_ROOM;
-    let mut pair = Strip::new(sizes.pair_w, 0, pair_y, Side::Above)
-        .chain(&["Y_N", "S", "Y"], &[(sizes.pair_l, "A"), (sizes.pair_l, "A_N")]);
-    pair.x = centre - (pair.sd_x(1) - pair.x);
+    // S bus above the tail's VRFN vias, clear of their Metal1 pads
+    let tail_pad_top = tail.activ().y1 + BAR_CONT_GAP + CNT_A.value / 2 + V1_A.value / 2 + V1_C.value;
+    let bus = (tail_pad_top + M1_B.value, tail_pad_top + M1_B.value + M1_A.value + GRID.value * 2);
+
+    // pair S Y_N S Y S, A on the first two fingers and A_N on the last two; its gate endcaps keep
+    // the poly space from the tail's bars
+    let pair_y = tail.activ().y1 + GAT_D.value + crate::devices::BAR_HEIGHT + GAT_B.value + GAT_C.value;
+    let mut pair = Strip::new(sizes.pair_w, 0, pair_y, Side::Above).chain(
+        &["S", "Y_N", "S", "Y", "S"],
+        &[(sizes.pair_l, "A"), (sizes.pair_l, "A"), (sizes.pair_l, "A_N"), (sizes.pair_l, "A_N")],
+    );
+    pair.x = centre - (pair.sd_x(2) - pair.x);
     assert!(pair.activ().y1 <= NMOS_CEILING);
 
     // loads, VDD in the middle column
@@ -67,73 +84,79 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     }
 
     // supplies
-    for i in [0, 2] {
+    for i in [0, 2, 4] {
         let column = tail.sd_metal(i);
         cell.rect(METAL1, Rect::new(column.x0, RAIL - M1_A.value, column.x1, column.y1));
     }
     let vdd = load.sd_metal(1);
     cell.rect(METAL1, Rect::new(vdd.x0, vdd.y0, vdd.x1, HEIGHT - RAIL + M1_A.value));
 
-    // tail node
-    let (low, high) = (tail.sd_metal(1), pair.sd_metal(1));
-    cell.rect(METAL1, Rect::new(low.x0, low.y0, low.x1, high.y1));
+    // tail node: S columns of both strips onto one bus
+    for i in [1, 3] {
+        let column = tail.sd_metal(i);
+        cell.rect(METAL1, Rect::new(column.x0, column.y0, column.x1, bus.1));
+    }
+    for i in [0, 2, 4] {
+        let column = pair.sd_metal(i);
+        cell.rect(METAL1, Rect::new(column.x0, bus.0, column.x1, column.y1));
+    }
+    let (left, right) = (tail.sd_metal(1), tail.sd_metal(3));
+    assert!(left.x0 <= pair.sd_metal(0).x0 && pair.sd_metal(4).x1 <= right.x1);
+    cell.rect(METAL1, Rect::new(left.x0, bus.0, right.x1, bus.1));
 
-    // bias gates to their tracks, each gate Metal1 lengthened up to the least area
+    // bias gates onto their tracks
     for (first, last, _) in tail.runs() {
-        let pad = gate_pad(tail.gate_metal(first, last));
-        cell.rect(METAL1, pad);
-        to_track(&mut cell, pad.cx(), pad.cy(), VRFN_TRACK, false);
+        let gate = tail.gate_metal(first, last);
+        assert_eq!(gate.cy() + V1_A.value / 2 + V1_C.value, tail_pad_top);
+        to_track(&mut cell, gate.cx(), gate.cy(), VRFN_TRACK, true);
     }
     let gate = load.gate_metal_of("VRFP");
     to_track(&mut cell, gate.cx(), gate.cy(), VRFP_TRACK, true);
 
-    // outputs: from the pair's drains down-left or down-right to a track, then up to the loads
-    let riser_y = pair.activ().y0 + RISER_LIFT;
-    let load_y = load.activ().cy();
-    let top = load_y;
-    for (column, track, net) in [(0, 1, "Y_N"), (2, 5, "Y")] {
-        let (xa, xb) = (pair.sd_x(column), load.sd_x(column));
-        via(&mut cell, VIA1, xa, riser_y, (false, false));
-        via(&mut cell, VIA1, xb, load_y, (false, false));
-        cell.rect(METAL1, column_pad(xb, load_y));
+    // outputs: Via1 on the pair's drain, Metal2 up its track to the load's drain
+    let low = pair.activ().cy();
+    let high = load.activ().cy();
+    for (column, load_column, track, net) in [(1, 0, Y_N_TRACK, "Y_N"), (3, 2, Y_TRACK, "Y")] {
+        let (xa, xb) = (pair.sd_x(column), load.sd_x(load_column));
+        lone_via(&mut cell, VIA1, xa, low, (true, false));
+        via(&mut cell, VIA1, xb, high, (false, false));
         let xt = m2_x(track);
-        m2_path(&mut cell, &[(xa, riser_y), (xt, riser_y), (xt, top), (xb, top)]);
-        m2_pin(&mut cell, track, riser_y + M2_WIDTH, top - M2_WIDTH, net);
+        m2_path(&mut cell, &[(xa, low), (xt, low), (xt, high), (xb, high)]);
+        m2_pin(&mut cell, track, OUTPUT_PIN.0, OUTPUT_PIN.1, net);
     }
 
-    // inputs: gate bars up to their tracks
-    let a = pair.gate_metal_of("A");
-    let a_n = pair.gate_metal_of("A_N");
-    cell.rect(METAL1, gate_pad(a));
-    cell.rect(METAL1, gate_pad(a_n));
-    via(&mut cell, VIA1, a.cx(), a.cy(), (true, true));
-    via(&mut cell, VIA1, a_n.cx(), a_n.cy(), (true, true));
-    for (gate, track, net) in [(a, 2, "A"), (a_n, 4, "A_N")] {
-        m2_path(&mut cell, &[(gate.cx(), gate.cy()), (m2_x(track), gate.cy())]);
-        m2_pin(&mut cell, track, gate.cy() - M2_WIDTH / 2, gate.cy() + INPUT_PIN, net);
+    // inputs: each gate bar's Metal1 carried out to its pin's track
+    for (net, track) in [("A", A_TRACK), ("A_N", A_N_TRACK)] {
+        let gate = pair.gate_metal_of(net);
+        let x = m2_x(track);
+        cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
+        via(&mut cell, VIA1, x, gate.cy(), (true, false));
+        m2_pin(&mut cell, track, INPUT_PIN.0, INPUT_PIN.1, net);
     }
 
     cell
 }
 
-/// Metal1 of a single-contact gate run, grown up from the bar to the least area.
-fn gate_pad(gate: Rect) -> Rect {
-    let x0 = gate.cx() - PAD.0 / 2;
-    Rect::new(x0, gate.y0, x0 + PAD.0, gate.y0 + PAD.1)
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pins_sit_on_their_tracks_and_cross_three_metal3_tracks() {
+        let cell = layout("b", &X1);
+        for (net, track, span) in [("A", A_TRACK, INPUT_PIN), ("A_N", A_N_TRACK, INPUT_PIN), ("Y", Y_TRACK, OUTPUT_PIN), ("Y_N", Y_N_TRACK, OUTPUT_PIN)] {
+            let label = cell.labels.iter().find(|l| l.text == net).unwrap_or_else(|| panic!("no label {net}"));
+            assert_eq!(label.x, m2_x(track), "{net}");
+            let reach = VN_A.value / 2 + MN_C1.value;
+            let inside = (0..18).filter(|&k| m3_y(k) - reach >= span.0 && m3_y(k) + reach <= span.1).count();
+            assert!(inside >= 3, "{net} crosses {inside} tracks");
+        }
+    }
+
+    #[test]
+    fn tile_is_thirteen_pitches_wide() {
+        let cell = layout("b", &X1);
+        let boundary = cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
+        assert_eq!(boundary.width(), STEPS * WIDTH_STEP);
+    }
 }
-
-/// Metal1 around a Via1 on a short source/drain column, tall enough for the least area.
-fn column_pad(x: i64, y: i64) -> Rect {
-    Rect::centred(x, y, PAD.0, PAD.1)
-}
-
-/// A Via1 pad's Metal1 width, and the height that gives it the least area on the grid.
-const PAD: (i64, i64) = {
-    let width = V1_A.value + 2 * V1_C.value;
-    (width, (M1_D.value + width - 1) / width / GRID.value * GRID.value + GRID.value)
-};
-
-/// Gap from one strip's Activ to the next one above its gate bar: the bar, poly space, the next endcap.
-const BAR_ROOM: i64 = BAR_HEIGHT + GAT_D.value + GAT_B.value + GAT_C.value;
-const RISER_LIFT: i64 = 260;
-const INPUT_PIN: i64 = 700;
