@@ -56,6 +56,13 @@ pub fn m3_y(track: i64) -> i64 {
 
 /// A tile of `steps` Metal2 pitches: rails, taps, wells, implants, bias tracks and boundary.
 pub fn tile(name: &str, steps: i64) -> Cell {
+    let mut cell = frame(name, steps);
+    ties(&mut cell, 0, steps * WIDTH_STEP);
+    cell
+}
+
+/// A tile without its ties, for a cell whose placed tiles bring their own over part of its width.
+pub fn frame(name: &str, steps: i64) -> Cell {
     let width = steps * WIDTH_STEP;
     let mut cell = Cell::new(name);
     cell.rect(PR_BOUNDARY, Rect::new(0, 0, width, HEIGHT));
@@ -63,8 +70,6 @@ pub fn tile(name: &str, steps: i64) -> Cell {
     cell.rect(METAL1, Rect::new(0, 0, width, RAIL));
     cell.rect(METAL1, Rect::new(0, HEIGHT - RAIL, width, HEIGHT));
 
-    tie(&mut cell, Rect::new(TAP_MARGIN, PTAP.0, width - TAP_MARGIN, PTAP.1));
-    tie(&mut cell, Rect::new(TAP_MARGIN, NTAP.0, width - TAP_MARGIN, NTAP.1));
     cell.rect(PSD, Rect::new(0, 0, width, PSD_TIE_TOP));
     cell.rect(PSD, Rect::new(0, PSD_PMOS.0, width, PSD_PMOS.1));
     cell.rect(NWELL, Rect::new(0, NWELL_BOTTOM, width, HEIGHT));
@@ -78,6 +83,12 @@ pub fn tile(name: &str, steps: i64) -> Cell {
     pin(&mut cell, METAL1, Rect::new(0, 0, width, RAIL), "VSS");
     pin(&mut cell, METAL1, Rect::new(0, HEIGHT - RAIL, width, HEIGHT), "VDD");
     cell
+}
+
+/// The ptap1 under VSS and the ntap1 under VDD from `x0` to `x1`, less the tap margin at both ends.
+pub fn ties(cell: &mut Cell, x0: i64, x1: i64) {
+    tie(cell, Rect::new(x0 + TAP_MARGIN, PTAP.0, x1 - TAP_MARGIN, PTAP.1));
+    tie(cell, Rect::new(x0 + TAP_MARGIN, NTAP.0, x1 - TAP_MARGIN, NTAP.1));
 }
 
 /// A pin shape and its label on a metal.
@@ -135,8 +146,9 @@ pub fn edge_clearance(layer: Layer) -> Option<i64> {
 
 /// Shapes nearer an edge of `tile` than their clearance, one line each. A shape that spans the
 /// tile's width runs across the left and right edges, and across the lower or upper edge too
-/// where it lies along it. P+ Activ in the NWell keeps NW.c from the edges where a lone tile's
-/// NWell ends.
+/// where it lies along it; so does each piece of a band that pieces of one layer and height, such
+/// as the rails of placed tiles, make end to end. P+ Activ in the NWell keeps NW.c from the edges
+/// where a lone tile's NWell ends.
 #[cfg(test)]
 pub fn edge_faults(shapes: &[(Layer, Rect)], tile: Rect) -> Vec<String> {
     let mut faults = Vec::new();
@@ -152,7 +164,11 @@ pub fn edge_faults(shapes: &[(Layer, Rect)], tile: Rect) -> Vec<String> {
             && shapes.iter().any(|s| s.0 == PSD && s.1.overlaps(&r))
             && shapes.iter().any(|s| s.0 == NWELL && s.1.contains(&r));
         let well_end = if p_in_well { clearance.max(NW_C.value) } else { clearance };
-        let spans = r.x0 <= tile.x0 && r.x1 >= tile.x1;
+        let near = r.x0 - tile.x0 < well_end
+            || tile.x1 - r.x1 < well_end
+            || r.y0 - tile.y0 < clearance
+            || tile.y1 - r.y1 < well_end;
+        let spans = near && band_spans(shapes, layer, r, tile);
         let edges = [
             ("left", r.x0 - tile.x0, spans, well_end),
             ("right", tile.x1 - r.x1, spans, well_end),
@@ -166,6 +182,22 @@ pub fn edge_faults(shapes: &[(Layer, Rect)], tile: Rect) -> Vec<String> {
         }
     }
     faults
+}
+
+/// Whether the pieces on `layer` as high as `r` cover the tile's width without a gap.
+#[cfg(test)]
+fn band_spans(shapes: &[(Layer, Rect)], layer: Layer, r: Rect, tile: Rect) -> bool {
+    let mut pieces: Vec<(i64, i64)> =
+        shapes.iter().filter(|s| s.0 == layer && s.1.y0 == r.y0 && s.1.y1 == r.y1).map(|s| (s.1.x0, s.1.x1)).collect();
+    pieces.sort();
+    let mut reach = tile.x0;
+    for (x0, x1) in pieces {
+        if x0 > reach {
+            return false;
+        }
+        reach = reach.max(x1);
+    }
+    reach >= tile.x1
 }
 
 #[cfg(test)]
@@ -207,6 +239,21 @@ mod tests {
         assert_eq!(faults_of(&[(METAL3, Rect::new(0, 105, 1920, 305))]), 0);
         assert_eq!(faults_of(&[(METAL3, Rect::new(0, 100, 1920, 300))]), 1);
         assert_eq!(faults_of(&[(METAL1, Rect::new(200, 0, 1720, RAIL))]), 1);
+    }
+
+    #[test]
+    fn band_pieces_end_to_end_run_across() {
+        let pieces = [
+            (METAL1, Rect::new(0, 0, 600, RAIL)),
+            (METAL1, Rect::new(600, 0, 1300, RAIL)),
+            (METAL1, Rect::new(1200, 0, 1920, RAIL)),
+        ];
+        assert_eq!(faults_of(&pieces), 0);
+        // each piece of a broken band faults at its side edge and at the lower edge
+        let gapped = [(METAL1, Rect::new(0, 0, 900, RAIL)), (METAL1, Rect::new(960, 0, 1920, RAIL))];
+        assert_eq!(faults_of(&gapped), 4);
+        let uneven = [(METAL1, Rect::new(0, 0, 960, RAIL)), (METAL1, Rect::new(960, 0, 1920, RAIL + 100))];
+        assert_eq!(faults_of(&uneven), 4);
     }
 
     #[test]
