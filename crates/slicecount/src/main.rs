@@ -52,9 +52,7 @@ fn library_of(name: &str) -> Result<(Library, Vec<lef::Port>), String> {
     let design = cells::build(name).ok_or_else(|| {
         format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", "))
     })?;
-    let mut library = Library::new("slicecount");
-    library.add(design.cell);
-    Ok((library, design.ports))
+    Ok((design.library(), design.ports))
 }
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {

@@ -1,6 +1,6 @@
 //! Every cell this build draws.
 
-use geom::Cell;
+use geom::{Cell, Library};
 
 use crate::lef::Port;
 
@@ -9,15 +9,27 @@ pub mod buf;
 
 pub struct Design {
     pub cell: Cell,
+    /// The cells that `cell` places, which its library holds beside it.
+    pub placed: Vec<Cell>,
     pub ports: Vec<Port>,
+}
+
+impl Design {
+    pub fn library(&self) -> Library {
+        let mut library = Library::new("slicecount");
+        for cell in self.placed.iter().chain([&self.cell]) {
+            library.add(cell.clone());
+        }
+        library
+    }
 }
 
 pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1"];
 
 pub fn build(name: &str) -> Option<Design> {
     match name {
-        "cml_bias" => Some(Design { cell: bias::layout(name), ports: bias::ports() }),
-        "cml_buf_x1" => Some(Design { cell: buf::layout(name, &buf::X1), ports: buf::ports() }),
+        "cml_bias" => Some(Design { cell: bias::layout(name), placed: Vec::new(), ports: bias::ports() }),
+        "cml_buf_x1" => Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports() }),
         _ => None,
     }
 }
@@ -25,16 +37,24 @@ pub fn build(name: &str) -> Option<Design> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use geom::{Layer, Rect};
+
     use crate::layers::PR_BOUNDARY;
     use crate::rules::GRID;
     use crate::slice::edge_faults;
 
+    /// Every shape of a cell and the cells it places, and the cell's own boundary.
+    fn flat(name: &str) -> (Vec<(Layer, Rect)>, Rect) {
+        let design = build(name).unwrap();
+        let boundary = design.cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
+        (design.cell.flat_shapes(&design.library()), boundary)
+    }
+
     #[test]
     fn every_shape_is_on_the_grid_and_inside_the_tile() {
         for name in NAMES {
-            let design = build(name).unwrap();
-            let boundary = design.cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
-            for (layer, rect) in &design.cell.shapes {
+            let (shapes, boundary) = flat(name);
+            for (layer, rect) in &shapes {
                 for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
                     assert_eq!(value % GRID.value, 0, "{name}: {layer} {rect:?} is off the grid");
                 }
@@ -46,9 +66,8 @@ mod tests {
     #[test]
     fn every_shape_keeps_its_clearance_from_the_edges() {
         for name in NAMES {
-            let design = build(name).unwrap();
-            let boundary = design.cell.shapes.iter().find(|s| s.0 == PR_BOUNDARY).unwrap().1;
-            let faults = edge_faults(&design.cell.shapes, boundary);
+            let (shapes, boundary) = flat(name);
+            let faults = edge_faults(&shapes, boundary);
             assert!(faults.is_empty(), "{name}:\n{}", faults.join("\n"));
         }
     }
