@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 
 use geom::{Cell, Rect};
 
-use crate::devices::{lone_via, via, Strip};
+use crate::devices::{lone_via, snap, via, Strip};
 use crate::layers::*;
 use crate::rules::*;
 use crate::slice::{m2_path, m3_y, HEIGHT, M2_WIDTH, M3_WIDTH};
@@ -38,7 +38,7 @@ pub fn strip_terminals(strip: &Strip, direct: &[&str], gate_right: bool) -> Vec<
     let mut out = Vec::new();
     for (i, net) in strip.columns.iter().enumerate() {
         if !direct.contains(net) {
-            out.push(terminal(net, strip.sd_x(i), activ.cy(), false));
+            out.push(terminal(net, strip.sd_x(i), snap(activ.cy()), false));
         }
     }
     for (first, last, net) in strip.runs() {
@@ -59,13 +59,34 @@ pub fn reach_gates(cell: &mut Cell, strip: &Strip, gate_right: bool) {
 /// Least centre distance of two parallel Metal2 stubs.
 pub const STUB_PITCH: i64 = M2_WIDTH + MN_B.value;
 
+/// Via1, Metal2 stub and Via2 of a terminal down or up to the Metal3 line at `y3`.
+fn draw_stub(cell: &mut Cell, t: &Terminal, y3: i64) {
+    if t.m1_along_x {
+        via(cell, VIA1, t.x, t.y, (true, false));
+    } else {
+        // a short source/drain column alone can fall under Metal1's least area
+        lone_via(cell, VIA1, t.x, t.y, (false, false));
+    }
+    via(cell, VIA2, t.x, y3, (false, true));
+    // a short stub grows upward to the least area, or downward where the upper edge stops it
+    let (low, high) = (t.y.min(y3), t.y.max(y3));
+    let least = MN_D.value / M2_WIDTH - M2_WIDTH;
+    let top = HEIGHT - MN_B.value / 2 - M2_WIDTH / 2;
+    let high = if high - low < least { (low + least).min(top.max(high)) } else { high };
+    let low = low.min(high - least);
+    cell.rect(METAL2, Rect::new(t.x - M2_WIDTH / 2, low - M2_WIDTH / 2, t.x + M2_WIDTH / 2, high + M2_WIDTH / 2));
+}
+
+/// The box of all the Metal2 that a terminal's stub draws, via pads and least-area lengths included.
+pub fn stub_metal(t: &Terminal, y3: i64) -> Rect {
+    let mut scratch = Cell::new("stub");
+    draw_stub(&mut scratch, t, y3);
+    scratch.shapes.iter().filter(|s| s.0 == METAL2).map(|s| s.1).reduce(|a, b| a.union(&b)).expect("a stub draws Metal2")
+}
+
 /// Stubs that would come closer than the Metal2 space, as pairs of indices.
 pub fn clashes(terminals: &[Terminal], tracks: &BTreeMap<String, i64>) -> Vec<(usize, usize)> {
-    let span = |t: &Terminal| {
-        let y3 = m3_y(tracks[&t.net]);
-        let reach = (VN_A.value + 2 * MN_C1.value) / 2;
-        (t.y.min(y3) - reach, t.y.max(y3) + reach)
-    };
+    let metal: Vec<Rect> = terminals.iter().map(|t| stub_metal(t, m3_y(tracks[&t.net]))).collect();
     let mut out = Vec::new();
     for i in 0..terminals.len() {
         for j in i + 1..terminals.len() {
@@ -73,11 +94,7 @@ pub fn clashes(terminals: &[Terminal], tracks: &BTreeMap<String, i64>) -> Vec<(u
             if a.net == b.net && a.x == b.x {
                 continue;
             }
-            let (a0, a1) = span(a);
-            let (b0, b1) = span(b);
-            let near = (a.x - b.x).abs() < STUB_PITCH;
-            let overlap = a0 < b1 + MN_B.value && b0 < a1 + MN_B.value;
-            if near && overlap {
+            if metal[i].grow(MN_B.value).overlaps(&metal[j]) {
                 out.push((i, j));
             }
         }
@@ -85,10 +102,24 @@ pub fn clashes(terminals: &[Terminal], tracks: &BTreeMap<String, i64>) -> Vec<(u
     out
 }
 
-/// Draws every stub and track. Panics on a clash or a net with no track, which are layout faults.
-pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String, i64>, full_width: &[&str]) {
-    for t in terminals {
-        assert!(tracks.contains_key(&t.net), "{}: net {} has no Metal3 track", cell.name, t.net);
+/// A Metal2 pin of a placed cell at `x` that its net's Metal3 line takes up through a Via2 alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Landing {
+    pub net: String,
+    pub x: i64,
+}
+
+/// Draws every stub, landing and track. Panics on a clash or a net with no track, which are
+/// layout faults.
+pub fn connect(
+    cell: &mut Cell,
+    terminals: &[Terminal],
+    landings: &[Landing],
+    tracks: &BTreeMap<String, i64>,
+    full_width: &[&str],
+) {
+    for net in terminals.iter().map(|t| &t.net).chain(landings.iter().map(|l| &l.net)) {
+        assert!(tracks.contains_key(net), "{}: net {net} has no Metal3 track", cell.name);
     }
     let bad = clashes(terminals, tracks);
     assert!(
@@ -98,25 +129,19 @@ pub fn connect(cell: &mut Cell, terminals: &[Terminal], tracks: &BTreeMap<String
         bad.iter().map(|&(i, j)| (&terminals[i], &terminals[j])).collect::<Vec<_>>()
     );
     let mut reach: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    let mut widen = |net: &str, x: i64| {
+        let net = tracks.get_key_value(net).expect("net with a track").0.as_str();
+        let entry = reach.entry(net).or_insert((x, x));
+        entry.0 = entry.0.min(x);
+        entry.1 = entry.1.max(x);
+    };
     for t in terminals {
-        let y3 = m3_y(tracks[&t.net]);
-        if t.m1_along_x {
-            via(cell, VIA1, t.x, t.y, (true, false));
-        } else {
-            // a short source/drain column alone can fall under Metal1's least area
-            lone_via(cell, VIA1, t.x, t.y, (false, false));
-        }
-        via(cell, VIA2, t.x, y3, (false, true));
-        // a short stub grows upward to the least area, or downward where the upper edge stops it
-        let (low, high) = (t.y.min(y3), t.y.max(y3));
-        let least = MN_D.value / M2_WIDTH - M2_WIDTH;
-        let top = HEIGHT - MN_B.value / 2 - M2_WIDTH / 2;
-        let high = if high - low < least { (low + least).min(top.max(high)) } else { high };
-        let low = low.min(high - least);
-        cell.rect(METAL2, Rect::new(t.x - M2_WIDTH / 2, low - M2_WIDTH / 2, t.x + M2_WIDTH / 2, high + M2_WIDTH / 2));
-        let entry = reach.entry(t.net.as_str()).or_insert((t.x, t.x));
-        entry.0 = entry.0.min(t.x);
-        entry.1 = entry.1.max(t.x);
+        draw_stub(cell, t, m3_y(tracks[&t.net]));
+        widen(&t.net, t.x);
+    }
+    for landing in landings {
+        via(cell, VIA2, landing.x, m3_y(tracks[&landing.net]), (false, true));
+        widen(&landing.net, landing.x);
     }
     for (net, (x0, x1)) in reach {
         if full_width.contains(&net) {
@@ -174,16 +199,42 @@ mod tests {
     #[should_panic(expected = "no Metal3 track")]
     fn net_without_track_panics() {
         let mut cell = Cell::new("t");
-        connect(&mut cell, &[terminal("z", 0, 0, false)], &tracks(), &[]);
+        connect(&mut cell, &[terminal("z", 0, 0, false)], &[], &tracks(), &[]);
     }
 
     #[test]
     fn one_track_line_per_net() {
         let mut cell = Cell::new("t");
         let ts = vec![terminal("a", 0, 1000, false), terminal("a", 3000, 1000, false), terminal("b", 1500, 1000, false)];
-        connect(&mut cell, &ts, &tracks(), &[]);
+        connect(&mut cell, &ts, &[], &tracks(), &[]);
         let metal3: Vec<&Rect> = cell.shapes.iter().filter(|s| s.0 == METAL3).map(|s| &s.1).collect();
         let line_a = metal3.iter().find(|r| r.width() > 3000).expect("a's track line");
         assert_eq!(line_a.cy(), m3_y(5));
+    }
+
+    #[test]
+    fn lone_via_pads_count_in_a_clash() {
+        // the Via1 pads stand 310 nm apart, but a's lone pad reaches 225 nm further up
+        let ts = vec![terminal("a", 0, 3000, false), terminal("c", 300, 3600, false)];
+        assert_eq!(clashes(&ts, &tracks()), vec![(0, 1)]);
+    }
+
+    #[test]
+    fn short_stubs_count_their_least_area_length() {
+        // a's stub runs 100 nm to its track and grows 520 nm upward from the lower via
+        let a = terminal("a", 0, m3_y(5) - 100, true);
+        let metal = stub_metal(&a, m3_y(5));
+        assert!(metal.area() >= MN_D.value);
+        assert_eq!(metal.y1, a.y + 520 + M2_WIDTH / 2);
+    }
+
+    #[test]
+    fn landing_lines_reach_the_pins() {
+        let mut cell = Cell::new("t");
+        let landings = [Landing { net: "b".into(), x: -5000 }];
+        connect(&mut cell, &[terminal("b", 1500, 1000, false)], &landings, &tracks(), &[]);
+        let line = cell.shapes.iter().find(|s| s.0 == METAL3 && s.1.width() > 6000).expect("b's line").1;
+        assert!(line.x0 < -5000 && line.x1 > 1500 && line.cy() == m3_y(8));
+        assert_eq!(cell.shapes.iter().filter(|s| s.0 == VIA2).count(), 2);
     }
 }

@@ -206,6 +206,6 @@ pub fn layout(name: &str) -> Cell {
     terminals.push(terminal("VSS", supply_x, RAIL / 2, true));
     terminals.push(terminal("VDD", supply_x + STUB_PITCH, HEIGHT - RAIL / 2, true));
 
-    connect(&mut cell, &terminals, &tracks(), &["VRFN", "VRFP"]);
+    connect(&mut cell, &terminals, &[], &tracks(), &["VRFN", "VRFP"]);
     cell
 }
