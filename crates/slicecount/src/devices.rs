@@ -258,9 +258,6 @@ fn fill_area(pad: Rect, area: i64, along_x: bool) -> Rect {
     }
 }
 
-/// Length of an rppd head's Metal1 along the body.
-pub const RPPD_HEAD: i64 = CNT_A.value + 2 * CNT_D.value;
-
 /// An rppd resistor whose body runs along x from `x0` for `length`, `width` high from `y0`.
 /// The contact heads sit outside the body at both ends; returns their Metal1, left first.
 pub fn rppd(cell: &mut Cell, x0: i64, y0: i64, width: i64, length: i64) -> (Rect, Rect) {

@@ -8,7 +8,7 @@ use geom::{Cell, Rect};
 use crate::devices::{lone_via, snap, via, Strip};
 use crate::layers::*;
 use crate::rules::*;
-use crate::slice::{m2_path, m3_y, HEIGHT, M2_WIDTH, M3_WIDTH};
+use crate::slice::{m2_path, m3_y, HEIGHT, M2_WIDTH, M3_WIDTH, TRACKS};
 
 /// A point on Metal1 that joins a net; `m1_along_x` sets the way its Via1's Metal1 endcap points.
 #[derive(Clone, Debug, PartialEq)]
@@ -55,9 +55,6 @@ pub fn reach_gates(cell: &mut Cell, strip: &Strip, gate_right: bool) {
         cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
     }
 }
-
-/// Least centre distance of two parallel Metal2 stubs.
-pub const STUB_PITCH: i64 = M2_WIDTH + MN_B.value;
 
 /// Via1, Metal2 stub and Via2 of a terminal down or up to the Metal3 line at `y3`.
 fn draw_stub(cell: &mut Cell, t: &Terminal, y3: i64) {
@@ -155,6 +152,58 @@ pub fn connect(
     }
 }
 
+/// The Metal2 pad of a Via2 on `track` over a vertical pin, if it joins the pin: `Some(true)`
+/// where the pad lies wholly on the pin, `Some(false)` where it only overlaps the pin's end and
+/// so lengthens it.
+pub fn landing_pad(pin: Rect, track: i64) -> (Rect, Option<bool>) {
+    let pad = Rect::centred(pin.cx(), m3_y(track), VN_A.value + 2 * VN_C.value, VN_A.value + 2 * VN_C1.value);
+    let fit = if pin.y0 <= pad.y0 && pad.y1 <= pin.y1 {
+        Some(true)
+    } else if pad.y0 < pin.y1 && pin.y0 < pad.y1 {
+        Some(false)
+    } else {
+        None
+    };
+    (pad, fit)
+}
+
+/// One Metal3 track for each net, no two alike, from the tracks each net may take in its order of
+/// preference. Panics, naming the nets, where no choice fits.
+pub fn choose_tracks(choices: &[(&str, Vec<i64>)]) -> BTreeMap<String, i64> {
+    fn search(choices: &[(&str, Vec<i64>)], taken: &mut Vec<i64>) -> bool {
+        let Some(((_, tracks), rest)) = choices.split_first() else { return true };
+        for &track in tracks {
+            if !taken.contains(&track) {
+                taken.push(track);
+                if search(rest, taken) {
+                    return true;
+                }
+                taken.pop();
+            }
+        }
+        false
+    }
+    for (net, tracks) in choices {
+        assert!(!tracks.is_empty(), "no free Metal3 track crosses the pin of {net}");
+    }
+    let mut taken = Vec::new();
+    assert!(
+        search(choices, &mut taken),
+        "the pins of {} cross too few free Metal3 tracks for one each: {:?}",
+        choices.iter().map(|c| c.0).collect::<Vec<_>>().join(", "),
+        choices
+    );
+    choices.iter().zip(taken).map(|((net, _), track)| (net.to_string(), track)).collect()
+}
+
+/// The free track nearest `preferred`, the lower one of two as near.
+pub fn nearest_free(preferred: i64, taken: &[i64]) -> i64 {
+    (0..TRACKS)
+        .filter(|t| !taken.contains(t))
+        .min_by_key(|t| ((t - preferred).abs(), *t))
+        .expect("a free Metal3 track")
+}
+
 /// Via1 from Metal1 at (x, y1), Metal2 down or up to the track, and Via2 onto the Metal3 track line.
 /// The Metal2 reaches past the far via where the run alone would be under the least area.
 pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) {
@@ -169,6 +218,9 @@ pub fn to_track(cell: &mut Cell, x: i64, y1: i64, track: i64, m1_along_x: bool) 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// Least centre distance of two parallel Metal2 stubs.
+    const STUB_PITCH: i64 = M2_WIDTH + MN_B.value;
 
     fn tracks() -> BTreeMap<String, i64> {
         [("a", 5), ("b", 8), ("c", 12)].iter().map(|(n, t)| (n.to_string(), *t)).collect()
@@ -236,5 +288,46 @@ mod tests {
         let line = cell.shapes.iter().find(|s| s.0 == METAL3 && s.1.width() > 6000).expect("b's line").1;
         assert!(line.x0 < -5000 && line.x1 > 1500 && line.cy() == m3_y(8));
         assert_eq!(cell.shapes.iter().filter(|s| s.0 == VIA2).count(), 2);
+    }
+
+    #[test]
+    fn pads_on_a_pin_or_over_its_end() {
+        let pin = Rect::new(1100, 3580, 1300, 4380);
+        assert_eq!(landing_pad(pin, 9).1, Some(true));
+        assert_eq!(landing_pad(pin, 8).1, Some(false));
+        assert_eq!(landing_pad(pin, 10).1, Some(false));
+        assert_eq!(landing_pad(pin, 7).1, None);
+        assert_eq!(landing_pad(pin, 8).0, Rect::new(1100, 3425, 1300, 3715));
+    }
+
+    #[test]
+    fn each_net_takes_its_first_track_left_free() {
+        let chosen = choose_tracks(&[("A", vec![9, 8, 10]), ("A_N", vec![9, 8, 10]), ("Y", vec![7, 8, 9])]);
+        assert_eq!((chosen["A"], chosen["A_N"], chosen["Y"]), (9, 8, 7));
+    }
+
+    #[test]
+    fn an_earlier_net_gives_way_to_a_later_one() {
+        let chosen = choose_tracks(&[("A", vec![9, 8]), ("A_N", vec![9])]);
+        assert_eq!((chosen["A"], chosen["A_N"]), (8, 9));
+    }
+
+    #[test]
+    #[should_panic(expected = "no free Metal3 track crosses the pin of A_N")]
+    fn a_pin_without_a_track_panics() {
+        choose_tracks(&[("A", vec![9]), ("A_N", vec![])]);
+    }
+
+    #[test]
+    #[should_panic(expected = "too few free Metal3 tracks")]
+    fn two_pins_on_one_track_panic() {
+        choose_tracks(&[("A", vec![9]), ("A_N", vec![9])]);
+    }
+
+    #[test]
+    fn nearest_free_track_steps_aside() {
+        assert_eq!(nearest_free(5, &[2, 15]), 5);
+        assert_eq!(nearest_free(5, &[5]), 4);
+        assert_eq!(nearest_free(0, &[0, 1]), 2);
     }
 }

@@ -43,6 +43,7 @@ pub const M2_WIDTH: i64 = 200;
 pub const M3_PITCH: i64 = 420;
 pub const M3_OFFSET: i64 = 210;
 pub const M3_WIDTH: i64 = 200;
+pub const TRACKS: i64 = HEIGHT / M3_PITCH;
 pub const VRFN_TRACK: i64 = 2;
 pub const VRFP_TRACK: i64 = 15;
 

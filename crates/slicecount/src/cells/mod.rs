@@ -28,7 +28,10 @@ pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1"];
 
 pub fn build(name: &str) -> Option<Design> {
     match name {
-        "cml_bias" => Some(Design { cell: bias::layout(name), placed: Vec::new(), ports: bias::ports() }),
+        "cml_bias" => {
+            let buffer = buf::layout("cml_buf_x1", &buf::X1);
+            Some(Design { cell: bias::layout(name, &buffer), placed: vec![buffer], ports: bias::ports() })
+        }
         "cml_buf_x1" => Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports() }),
         _ => None,
     }
@@ -70,6 +73,14 @@ mod tests {
             let faults = edge_faults(&shapes, boundary);
             assert!(faults.is_empty(), "{name}:\n{}", faults.join("\n"));
         }
+    }
+
+    #[test]
+    fn the_bias_library_holds_the_buffer_it_places() {
+        let design = build("cml_bias").unwrap();
+        let library = design.library();
+        assert!(design.cell.instances.iter().all(|i| library.cell(&i.cell).is_some()));
+        assert_eq!(design.cell.instances.len(), 8);
     }
 
     #[test]
