@@ -28,8 +28,10 @@ VDD    inout      supply
 VSS    inout      ground
 =====  =========  ====================================
 
-The tile is 48.48 um wide (366.5 um\ :sup:`2`). Most of it is the 80 um of rppd resistor and the
-24 um\ :sup:`2` compensation capacitor. One cml_bias may drive 0 to 60 tiles.
+The tile is 159.84 um wide (1208.4 um\ :sup:`2`). The replica's eight cml_buf_x1 tiles take its
+left 26.88 um. The 72 um of rppd resistor, folded into five rows, the transistors in one row and
+the 96 um\ :sup:`2` of MOS compensation capacitor take the rest. One cml_bias may drive 0 to 60
+tiles.
 
 ==================================================  ==========  ==========
 figure                                              typ         slow

@@ -43,7 +43,10 @@ NMOS Activ                between 0.75 and 4.69
 PMOS Activ                between 5.31 and 6.69
 ========================  =================================================================
 
-Each tile holds exactly one ptap1 and one ntap1, so it is tied on its own and passes LVS alone.
+Each tile draws exactly one ptap1 and one ntap1 of its own, so it is tied on its own and passes
+LVS alone. A tile that places other tiles, as cml_bias places the eight cml_buf_x1 of its replica,
+draws its ptap1 and ntap1 over the rest of its width only, and its rails, NWell, pSD bands and
+bias tracks over the whole of it.
 The heights follow from the SG13G2 Layout Rules: the ntap1 sits 0.24 below the NWell's upper
 edge (NW.e), the PMOS pSD stops 0.03 short of the ntap1 (pSD.d1) and 0.30 past the PMOS gate
 (pSD.i), NMOS gates keep 0.30 from pSD (pSD.j), and NMOS Activ keeps 0.31 from the NWell
@@ -83,7 +86,9 @@ Metal3    0.105      Mn.b
 PolyRes lies inside its GatPoly and a pin shape on its metal, so each keeps that layer's
 clearance. Apart from the prBoundary, tiles draw no other layer. P+ Activ in the NWell keeps 0.31
 (NW.c) from the left, right and upper edges, because a lone tile's NWell ends there. A cargo test
-draws every cell and holds each of its shapes to these clearances.
+draws every cell and holds each of its shapes, those of the tiles it places included, to these
+clearances; pieces of one layer and height that meet end to end across the tile run across its
+edges as one band does.
 
 Rail current
 ------------
