@@ -25,21 +25,22 @@ XM3 VDD rep_off f_off VSS sg13_lv_nmos w=8u l=2u ng=1
 XM4 f_vdd VRFN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XM5 f_off VRFN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* amplifier, two input pairs on one mirror; the low-output pair has the larger tail
+* amplifier, two input pairs on one mirror; the pair on rep and target has the larger tail, so
+* that it wins when the replica is starved at start-up
 XM6 amp_d rep tail_a VSS sg13_lv_nmos w=8u l=1u ng=1
 XM7 amp_x target tail_a VSS sg13_lv_nmos w=8u l=1u ng=1
-XM8 amp_d f_vdd tail_b VSS sg13_lv_nmos w=8u l=1u ng=1
-XM9 amp_x f_off tail_b VSS sg13_lv_nmos w=8u l=1u ng=1
+XM8 amp_d f_vdd tail_b VSS sg13_lv_nmos w=32u l=0.5u ng=1
+XM9 amp_x f_off tail_b VSS sg13_lv_nmos w=32u l=0.5u ng=1
 XM10 tail_a VRFN VSS VSS sg13_lv_nmos w=6u l=2u ng=1
 XM11 tail_b VRFN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-XM12 amp_d amp_d VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1
-XM13 amp_x amp_d VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1
+XM12 amp_d amp_d VDD VDD sg13_lv_pmos w=24u l=0.5u ng=1
+XM13 amp_x amp_d VDD VDD sg13_lv_pmos w=24u l=0.5u ng=1
 
 * output follower
-XM14 VDD amp_x VRFP VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XM14 VDD amp_x VRFP VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XM15 VRFP VRFN VSS VSS sg13_lv_nmos w=8u l=1u ng=1
 
 * compensation
 XM16 VSS amp_x VSS VSS sg13_lv_nmos w=6u l=6u ng=1
-XM17 VSS VRFP VSS VSS sg13_lv_nmos w=12u l=5u ng=1
+XM17 VSS VRFP VSS VSS sg13_lv_nmos w=30u l=5u ng=1
 .ends cml_bias

@@ -2,6 +2,6 @@
 XM1 Y_N A tail VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XM2 Y A_N tail VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XM3 tail VRFN VSS VSS sg13_lv_nmos w=8u l=1u ng=1
-XM4 Y_N VRFP VDD VDD sg13_lv_pmos w=1.35u l=0.2u ng=1
-XM5 Y VRFP VDD VDD sg13_lv_pmos w=1.35u l=0.2u ng=1
+XM4 Y_N VRFP VDD VDD sg13_lv_pmos w=1.6u l=0.26u ng=1
+XM5 Y VRFP VDD VDD sg13_lv_pmos w=1.6u l=0.26u ng=1
 .ends cml_buf_x1

@@ -34,8 +34,8 @@ impl Device {
 
 // XM15, XM1, XM10, XM11, XM4, XM5, XM2, XM3, XM8, XM9, XM6, XM7, XM14, XM16 and XM17, left to
 // right. Tails on VRFN take the buffer tail's 2.0 um fingers, so that their currents go by ratio.
-// The 8 um devices of the level shift and the pairs take three fingers of 2.665 um, 0.06% short,
-// well inside the 1% that LVS allows.
+// The 8 um devices of the level shift and of the pair on rep and target take three fingers of
+// 2.665 um, 0.06% short, well inside the 1% that LVS allows.
 const NMOS: &[Device] = &[
     mos(2000, 1000, 4, ("VSS", "VRFP"), "VRFN"),
     mos(2000, 1000, 8, ("VSS", "VRFN"), "VRFN"),
@@ -45,19 +45,19 @@ const NMOS: &[Device] = &[
     mos(2000, 2000, 1, ("VSS", "f_off"), "VRFN"),
     mos(2665, 2000, 3, ("VDD", "f_vdd"), "VDD"),
     mos(2665, 2000, 3, ("VDD", "f_off"), "rep_off"),
-    mos(2665, 1000, 3, ("amp_d", "tail_b"), "f_vdd"),
-    mos(2665, 1000, 3, ("amp_x", "tail_b"), "f_off"),
+    mos(2000, 500, 16, ("amp_d", "tail_b"), "f_vdd"),
+    mos(2000, 500, 16, ("amp_x", "tail_b"), "f_off"),
     mos(2665, 1000, 3, ("amp_d", "tail_a"), "rep"),
     mos(2665, 1000, 3, ("amp_x", "tail_a"), "target"),
-    mos(2000, 130, 4, ("VDD", "VRFP"), "amp_x"),
+    mos(1500, 130, 2, ("VDD", "VRFP"), "amp_x"),
     mos(3000, 6000, 2, ("VSS", "VSS"), "amp_x"),
-    mos(3000, 5000, 4, ("VSS", "VSS"), "VRFP"),
+    mos(3000, 5000, 10, ("VSS", "VSS"), "VRFP"),
 ];
 /// The NMOS strip that the PMOS row starts over: XM1, from which to XM5 every stub stays low.
 const UNDER_PMOS: usize = 1;
 
 // XM12 and XM13
-const PMOS: &[Device] = &[mos(1000, 500, 16, ("VDD", "amp_d"), "amp_d"), mos(1000, 500, 16, ("VDD", "amp_x"), "amp_d")];
+const PMOS: &[Device] = &[mos(1000, 500, 24, ("VDD", "amp_d"), "amp_d"), mos(1000, 500, 24, ("VDD", "amp_x"), "amp_d")];
 
 /// Tracks the amplifier's own nets would take, near their terminals.
 const INNER: &[(&str, i64)] =

@@ -17,8 +17,8 @@ pub struct Sizes {
     pub load_l: i64,
 }
 
-/// Two pair fingers a side, four tail fingers, one finger a load.
-pub const X1: Sizes = Sizes { pair_w: 600, pair_l: 130, tail_w: 2000, tail_l: 1000, load_w: 1350, load_l: 200 };
+/// Two fingers a side in the pair and the loads, four in the tail.
+pub const X1: Sizes = Sizes { pair_w: 600, pair_l: 130, tail_w: 2000, tail_l: 1000, load_w: 800, load_l: 260 };
 
 pub const STEPS: i64 = 13;
 
@@ -73,10 +73,10 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     pair.x = centre - (pair.sd_x(2) - pair.x);
     assert!(pair.activ().y1 <= NMOS_CEILING);
 
-    // loads, VDD in the middle column
+    // loads VDD Y_N VDD Y VDD
     let mut load = Strip::new(sizes.load_w, 0, PMOS_CEILING - sizes.load_w, Side::Below)
-        .chain(&["Y_N", "VDD", "Y"], &[(sizes.load_l, "VRFP"), (sizes.load_l, "VRFP")]);
-    load.x = centre - (load.sd_x(1) - load.x);
+        .chain(&["VDD", "Y_N", "VDD", "Y", "VDD"], &[(sizes.load_l, "VRFP"); 4]);
+    load.x = centre - (load.sd_x(2) - load.x);
     assert!(load.activ().y0 >= PMOS_FLOOR);
 
     for strip in [&tail, &pair, &load] {
@@ -88,8 +88,10 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
         let column = tail.sd_metal(i);
         cell.rect(METAL1, Rect::new(column.x0, RAIL - M1_A.value, column.x1, column.y1));
     }
-    let vdd = load.sd_metal(1);
-    cell.rect(METAL1, Rect::new(vdd.x0, vdd.y0, vdd.x1, HEIGHT - RAIL + M1_A.value));
+    for i in [0, 2, 4] {
+        let column = load.sd_metal(i);
+        cell.rect(METAL1, Rect::new(column.x0, column.y0, column.x1, HEIGHT - RAIL + M1_A.value));
+    }
 
     // tail node: S columns of both strips onto one bus
     for i in [1, 3] {
@@ -116,7 +118,7 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     // outputs: Via1 on the pair's drain, Metal2 up its track to the load's drain
     let low = pair.activ().cy();
     let high = load.activ().cy();
-    for (column, load_column, track, net) in [(1, 0, Y_N_TRACK, "Y_N"), (3, 2, Y_TRACK, "Y")] {
+    for (column, load_column, track, net) in [(1, 1, Y_N_TRACK, "Y_N"), (3, 3, Y_TRACK, "Y")] {
         let (xa, xb) = (pair.sd_x(column), load.sd_x(load_column));
         lone_via(&mut cell, VIA1, xa, low, (true, false));
         via(&mut cell, VIA1, xb, high, (false, false));
