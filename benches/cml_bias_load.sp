@@ -46,7 +46,7 @@ tran 0.1n 300n 0 0.1n
 let last = length(time) - 1
 let vrfp_end = v(vrfp)[last]
 let vrfn_end = v(vrfn)[last]
-let swing_mv = 1000 * (v(vdd)[last] - v(xbias.rep)[last])
+let swing_mv = 1000 * (v(xbias.rep_off)[last] - v(xbias.rep)[last])
 
 * last time either bias voltage was outside 2% of its final value
 let vrfp_out = abs(v(vrfp) - vrfp_end) gt 0.02 * vrfp_end
