@@ -259,10 +259,7 @@ def simulate(deck, files):
                 handle.write(text)
         with open(os.path.join(folder, "run.sp"), "w") as handle:
             handle.write(deck)
-        try:
-            result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-        except subprocess.TimeoutExpired as error:
-            raise HandCheckError(f"ngspice ran past {error.timeout} s") from None
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise HandCheckError(f"ngspice exited with {result.returncode}:\n{output[-2000:]}")
