@@ -1,7 +1,7 @@
 .subckt cml_buf_x1 A A_N Y Y_N VRFP VRFN VDD VSS
-XM1 Y_N A tail VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XM2 Y A_N tail VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XM3 tail VRFN VSS VSS sg13_lv_nmos w=8u l=1u ng=1
-XM4 Y_N VRFP VDD VDD sg13_lv_pmos w=1.6u l=0.26u ng=1
-XM5 Y VRFP VDD VDD sg13_lv_pmos w=1.6u l=0.26u ng=1
+XM1 Y_N A tail VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=2
+XM2 Y A_N tail VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=2
+XM3 tail VRFN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=4
+XM4 Y_N VRFP VDD VDD sg13_lv_pmos w=0.8u l=0.26u ng=1 m=2
+XM5 Y VRFP VDD VDD sg13_lv_pmos w=0.8u l=0.26u ng=1 m=2
 .ends cml_buf_x1

@@ -3,48 +3,10 @@ Cells
 
 Each MCML cell is a LEF block of the slice, with its wells tied inside. Its schematic is
 ``cells/NAME.spice``, its layout is drawn by ``slicecount cell NAME``, and its abstract is
-``views/lef/NAME.lef``. The figures below come from ``signoff run signoff/cml.toml``, which
-simulates the benches on the netlists that ``signoff extract`` writes. They were read from
-``build/signoff/cml/spec/values.csv`` of the run made on 2026-12-20 at the commit that moved
-extraction to wire resistance (``parasitics = "rc"``).
-
-cml_bias
---------
-
-cml_bias sets the two bias voltages of every tile in a column. A resistor into a diode-connected
-NMOS sets the reference current and VRFN, which the tails of every cell mirror. A replica of one
-half-circuit carries that current through a PMOS load whose gate is VRFP, with one input at VDD
-and the other at VDD - VDD/4, and an amplifier drives VRFP until the replica output sits at the
-divider tap, VDD - VDD/4. The amplifier is compensated at VRFP by a MOS capacitor to VSS, so VRFP
-rises from 0 at power-up. The reference has no stable state at zero current, so start-up needs no
-helper circuit.
-
-=====  =========  ====================================
-port   direction  function
-=====  =========  ====================================
-VRFP   output     gate voltage of the PMOS loads
-VRFN   output     gate voltage of the tail devices
-VDD    inout      supply
-VSS    inout      ground
-=====  =========  ====================================
-
-The tile is 159.84 um wide (1208.4 um\ :sup:`2`). The replica's eight cml_buf_x1 tiles take its
-left 26.88 um. The 72 um of rppd resistor, folded into five rows, the transistors in one row and
-the 96 um\ :sup:`2` of MOS compensation capacitor take the rest. One cml_bias may drive 0 to 60
-tiles.
-
-==================================================  ==========  ==========
-figure                                              typ         slow
-==================================================  ==========  ==========
-replica swing (mV)                                  302.6       275.7
-start-up after a 10 ns ramp (ns)                    11.8        13.2
-overshoot after the ramp (%)                        1.33        0.97
-settling from the start of a 1 ms ramp (us)         991.6       992.4
-settling after VRFN is released from VSS (ns)       5.8         7.2
-start-up with 60 tiles and 300 fF per net (ns)      15.7        22.6
-overshoot with 60 tiles and 300 fF per net (%)      0.014       0.046
-supply current (uA)                                 204.0       146.9
-==================================================  ==========  ==========
+``views/lef/NAME.lef``. Every cell is extracted with wire resistance (``parasitics = "rc"``). The
+figures below come from ``signoff run signoff/cml.toml``, which simulates the benches on the
+netlists that ``signoff extract`` writes. They were read from ``build/signoff/cml/spec/values.csv``
+of the run made at the commit that adds this page, unless a table names another run.
 
 cml_buf_x1
 ----------
@@ -64,29 +26,168 @@ VDD    inout      supply
 VSS    inout      ground
 =====  =========  ====================================
 
-The tile is 3.36 um wide (25.4 um\ :sup:`2`). The figures are taken with the input driven by a
-cml_buf_x1 and the output loaded by four cml_buf_x1 inputs.
+The devices are sized for matching under the swing rows with 30 mismatch samples, at the cost of
+area and current. The tail takes the most area, since it adds no output capacitance. The loads
+are lengthened with their widths, so that their gate area grows while their resistance at a given
+VRFP stays the same. The pair grows only as far as the steering needs.
+
+=======  ===================================  ===================================
+device   before                               now
+=======  ===================================  ===================================
+pair     0.9/0.13 um, one finger a side        1.2/0.13 um, two fingers a side
+tail     2/0.25 um, two fingers                8/1 um, four fingers
+loads    1/0.13 um, one finger each            1.6/0.26 um, two fingers each
+=======  ===================================  ===================================
+
+The tile is 6.24 um wide (47.2 um\ :sup:`2`, was 3.36 um and 25.4 um\ :sup:`2`). The tail runs
+along the tile's foot with a bar to each finger, the pair sits over it with the S columns of both
+strips joined by one Metal1 bus, and each output rises on Metal2 from the pair's drain column
+straight to the load's, about 2.4 um. The input pins are kept one Metal2 track away from the
+output of opposite phase, to hold down the Miller coupling between them.
+
+=====  =============  ================================================
+pin    Metal2 track   y span (um)
+=====  =============  ================================================
+A      3              3.40 to 4.60
+Y_N    5              3.90 to 5.90
+Y      7              3.90 to 5.90
+A_N    9              3.40 to 4.60
+=====  =============  ================================================
+
+The figures are taken with the input driven by a cml_buf_x1 and the output loaded by four
+cml_buf_x1 inputs. The earlier figures come from the sign-off run at the commit that moved
+extraction to wire resistance, with the first sizes.
+
+==============================================  ========  ========  ========  ========
+figure                                          typ       slow      typ       slow
+                                                before    before    now       now
+==============================================  ========  ========  ========  ========
+DC output swing (mV)                            288.8     254.4     279.9     264.7
+delay, slower edge (ps)                         49.1      66.5      46.4      63.1
+toggle rate, two thirds of the swing (GHz)      3.67      2.76      3.92      2.93
+tail and supply current (uA)                    64.6      44.1      79.9      56.8
+==============================================  ========  ========  ========  ========
+
+The buffer is faster than before although its devices are larger. Its tail current is 24% higher,
+and the new layout carries less wiring on its inputs and outputs.
+
+Mismatch
+~~~~~~~~
+
+``benches/cml_buf_x1_mismatch.sp`` sets the driver's input to VDD and VDD - VDD/4 and then the
+other way round, and takes the smaller of the DC swings of Y and Y_N. The buffer under test, its
+driver, its four loads and cml_bias are all sampled. The earlier figures come from the same bench,
+without its margin lines, run with ``signoff sim`` on the first sizes extracted with wire
+resistance. Both runs use the 30 fixed seeds of the sign-off command.
+
+==================================  ================  ================  ================  ================
+30 samples                          typ before        slow before       typ now           slow now
+==================================  ================  ================  ================  ================
+least and greatest swing (mV)       200.6 to 416.3    183.3 to 361.3    256.7 to 295.8    241.1 to 278.5
+standard deviation (mV)             51.3              42.5              9.7               10.0
+samples outside 230 to 350 mV       7                 12                0                 0
+==================================  ================  ================  ================  ================
+
+Three sources dominated the first buffer. Its replica saw only the low half of the swing, its pair
+steered 91 to 93% of the tail current at the slow corner, and its loads worked near saturation,
+where a threshold error moves the output by about twice as much. The new replica in cml_bias
+regulates the whole swing, its eight copies average their own mismatch, and the larger loads and
+tail cut the buffer's own share.
+
+Hand check
+~~~~~~~~~~
+
+``tests/test_hand_check.py`` compares the figures at typ with a hand calculation from the
+extracted netlist and its operating point, in a simulation of its own. R_L is the load's drop at
+the tail current over that current. C_L is the sum of the wiring on every piece of Y and of the
+fanout's inputs, the drain junctions and gate capacitances of the buffer's own devices at the
+output crossing, and the gate capacitances of the four fanout inputs, each capacitor weighted by
+how far its other net moves against Y, so that the gate-drain capacitances of the pairs count about
+twice.
+
+==========================  ==========  ==========  ==========
+figure                      hand        measured    ratio
+==========================  ==========  ==========  ==========
+swing, I_B R_L (mV)         330.0       279.9       1.18
+delay, 0.69 R_L C_L (ps)    44.9        46.4        0.97
+toggle (GHz)                4.78        3.92        1.22
+==========================  ==========  ==========  ==========
+
+The toggle rate is 1 / (4 R_L C_L atanh(2/3)). The inputs were I_B 79.9 uA, R_L 4.13 kohm and
+C_L 15.7 fF. All three ratios lie within the test's bounds of 0.6 to 1.6. The swing reads high
+because the off side of the pair still carries part of the tail current. The falling output
+settles onto its low level through the load's incremental resistance there, 6.9 kohm, which the
+single-pole model leaves out.
+
+cml_bias
+--------
+
+cml_bias sets the two bias voltages of every tile in a column. One cml_bias may drive 0 to 60
+tiles.
+
+=====  =========  ====================================
+port   direction  function
+=====  =========  ====================================
+VRFP   output     gate voltage of the PMOS loads
+VRFN   output     gate voltage of the tail devices
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ====================================
+
+A resistor into a diode-connected NMOS of two tail units (XR1, XM1) sets the reference current
+and VRFN, which the tails of every cell mirror. The reference has no stable state at zero current,
+so start-up needs no helper circuit.
+
+The replica is eight placed copies of cml_buf_x1 itself, with A at VDD and A_N at the divider tap
+target, VDD - VDD/4. Their low output is rep and their high output rep_off. The off side of a pair
+carries part of the tail current, so the buffer's high level sits below VDD, and a replica of the
+low half alone would leave the swing short by that drop. The amplifier therefore has two input
+pairs on one PMOS mirror. XM6 and XM7 compare rep with target, and XM8 and XM9 compare VDD with
+rep_off, both shifted down by the followers XM2 and XM3. It drives VRFP until rep sits below target
+by nearly the drop of rep_off below VDD, so that the swing of the replica, and with it that of every
+buffer, follows VDD/4. The pair on rep and target has the larger tail, so that it wins when the
+replica is starved during start-up and pulls VRFP down. The eight copies average the replica's own
+mismatch, which the loop passes to every tile.
+
+The output is the NMOS follower XM14 onto VRFP, with the sink XM15 on VRFN, so that VRFP can run
+close to VSS at the slow corner, where the loads need their strongest gate drive. The loop is
+compensated at amp_x (XM16). XM17, 150 um\ :sup:`2` on VRFP, holds VRFP low while the supply rises
+through the gate capacitance of the loads it drives.
+
+The amplifier regulates while the pair devices on amp_x (XM7, XM9), the mirror device on amp_x
+(XM13) and the follower XM14 stay saturated. ``benches/cml_buf_x1_mismatch.sp`` takes each one's
+saturation voltage from a copy held at its operating point, since the extracted devices are
+renumbered, and prints how far VRFP may move each way before one of them leaves saturation. Row
+bias_vrfp_range holds that margin above 0 for every sample.
+
+======================================================  ================  ================
+figure (30 samples, mean and least or greatest)         typ               slow
+======================================================  ================  ================
+VRFP (mV)                                               175.0, 162.8      100.1, 89.6
+lowest VRFP of the range (mV)                           27.7, 43.2        70.2, 84.1
+highest VRFP of the range (mV)                          429.8, 413.5      357.5, 344.7
+margin of VRFP inside the range (mV)                    147.3, 134.1      30.0, 12.2
+======================================================  ================  ================
+
+At the slow corner the range is set by XM7 at its lower end, so the range stated for the library
+is VRFP from 85 to 345 mV there, the worst sample's ends.
+
+The tile is 233.76 um wide (1767.2 um\ :sup:`2`, was 48.48 um). The replica's eight tiles take
+its left 49.92 um, then come the rppd resistors folded into five rows, one row of NMOS strips with
+the PMOS mirror over part of it, and the two MOS capacitors at the right end.
 
 ==================================================  ==========  ==========
 figure                                              typ         slow
 ==================================================  ==========  ==========
-DC output swing (mV)                                288.8       254.4
-delay, slower edge (ps)                             49.1        66.5
-toggle rate, two thirds of the swing (GHz)          3.67        2.76
-tail and supply current (uA)                        64.6        44.1
+replica swing (mV)                                  300.8       286.5
+start-up after a 10 ns ramp (ns)                    20.6        27.3
+overshoot after the ramp (%)                        0.29        0.04
+settling from the start of a 1 ms ramp (us)         994.5       995.9
+settling after VRFN is released from VSS (ns)       23.0        33.7
+start-up with 60 tiles and 300 fF per net (ns)      31.5        44.4
+overshoot with 60 tiles and 300 fF per net (%)      5.7         0.0
+supply current (uA)                                 1001.7      707.5
 ==================================================  ==========  ==========
 
-A second simulation in ``tests/test_hand_check.py`` compares these figures at typ with a hand
-calculation from the extracted netlist. R_L is the load's drop at the tail current over that
-current, 5.39 kohm at 64.6 uA. C_L is 12.7 fF, the sum of the wiring on every piece of Y and of the
-fanout's inputs, the drain junctions and gate capacitances of the buffer's own devices at the
-output crossing, and the gate capacitances of the four fanout inputs, each capacitor weighted by
-how far its other net moves against Y, so that the gate-drain capacitances of the pairs count about
-twice. I_B R_L is 1.21 times the measured swing, 0.69 R_L C_L is 0.96 times the measured delay,
-and 1 / (4 R_L C_L atanh(2/3)) is 1.23 times the measured toggle rate, all within the test's bounds
-of 0.6 to 1.6. The falling output settles onto its low level through the load's incremental
-resistance there, 11.1 kohm, which the single-pole model leaves out.
-
-Twenty mismatch samples of the schematic at the slow corner spread the swing with a standard
-deviation of 41 mV, from 162 to 323 mV, which signoff/pending lists until a row with samples is
-locked.
+The supply current is five times the first design's 204 uA. The replica carries eight tail
+currents (640 uA at typ), the reference two, and the amplifier about 100 uA.
