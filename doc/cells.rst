@@ -42,7 +42,7 @@ loads    1/0.13 um, one finger each            1.6/0.26 um, two fingers each
 The tile is 6.24 um wide (47.2 um\ :sup:`2`, was 3.36 um and 25.4 um\ :sup:`2`). The tail runs
 along the tile's foot with a bar to each finger, the pair sits over it with the S columns of both
 strips joined by one Metal1 bus, and each output rises on Metal2 from the pair's drain column
-straight to the load's, about 2.4 um. The input pins are kept one Metal2 track away from the
+straight to the load's, about 2.4 um. One empty Metal2 track lies between each input pin and the
 output of opposite phase, to hold down the Miller coupling between them.
 
 =====  =============  ================================================
@@ -69,7 +69,8 @@ tail and supply current (uA)                    64.6      44.1      79.9      56
 ==============================================  ========  ========  ========  ========
 
 The buffer is faster than before although its devices are larger. Its tail current is 24% higher,
-and the new layout carries less wiring on its inputs and outputs.
+so R_L fell from 5.39 to 4.13 kohm while C_L rose from 12.7 to 15.7 fF (from the hand check below),
+and R_L C_L fell from 68.6 to 65.0 ps.
 
 Mismatch
 ~~~~~~~~
@@ -88,9 +89,9 @@ standard deviation (mV)             51.3              42.5              9.7     
 samples outside 230 to 350 mV       7                 12                0                 0
 ==================================  ================  ================  ================  ================
 
-Three sources dominated the first buffer. Its replica saw only the low half of the swing, its pair
-steered 91 to 93% of the tail current at the slow corner, and its loads worked near saturation,
-where a threshold error moves the output by about twice as much. The new replica in cml_bias
+Schematic probes at the slow corner traced the first buffer's spread to three sources. Its replica
+saw only the low half of the swing, its pair steered about 91% of the tail current, and its loads
+worked near saturation, where a threshold error moves the output by about twice as much. The new replica in cml_bias
 regulates the whole swing, its eight copies average their own mismatch, and the larger loads and
 tail cut the buffer's own share.
 
@@ -158,19 +159,23 @@ The amplifier regulates while the pair devices on amp_x (XM7, XM9), the mirror d
 (XM13) and the follower XM14 stay saturated. ``benches/cml_buf_x1_mismatch.sp`` takes each one's
 saturation voltage from a copy held at its operating point, since the extracted devices are
 renumbered, and prints how far VRFP may move each way before one of them leaves saturation. Row
-bias_vrfp_range holds that margin above 0 for every sample.
+bias_vrfp_range holds that margin above 0 for every sample, and XM6 and XM8 on amp_d are held the
+same way.
 
 ======================================================  ================  ================
-figure (30 samples, mean and least or greatest)         typ               slow
+figure, 30 samples, mean and worst                      typ               slow
 ======================================================  ================  ================
 VRFP (mV)                                               175.0, 162.8      100.1, 89.6
-lowest VRFP of the range (mV)                           27.7, 43.2        70.2, 84.1
-highest VRFP of the range (mV)                          429.8, 413.5      357.5, 344.7
-margin of VRFP inside the range (mV)                    147.3, 134.1      30.0, 12.2
+lowest VRFP of the range (mV)                           15.3, 30.9        57.3, 71.3
+highest VRFP of the range (mV)                          426.2, 409.9      355.1, 342.3
+margin of VRFP inside the range (mV)                    159.7, 146.4      42.8, 24.9
+margin of the pair devices on amp_d (mV)                95.5, 89.5        47.8, 42.5
 ======================================================  ================  ================
 
-At the slow corner the range is set by XM7 at its lower end, so the range stated for the library
-is VRFP from 85 to 345 mV there, the worst sample's ends.
+At the slow corner XM7 sets the range's lower end and XM13 its upper end, so the range stated for
+the library is VRFP from 72 to 342 mV there, the worst sample's ends. Rows bias_vrfp_range and
+bias_amp_margin hold every sample inside it and the pair devices on amp_d saturated. The range
+leaves out how much gain the loop keeps inside it, which design review row R2 records.
 
 The tile is 233.76 um wide (1767.2 um\ :sup:`2`, was 48.48 um). The replica's eight tiles take
 its left 49.92 um, then come the rppd resistors folded into five rows, one row of NMOS strips with
@@ -179,7 +184,7 @@ the PMOS mirror over part of it, and the two MOS capacitors at the right end.
 ==================================================  ==========  ==========
 figure                                              typ         slow
 ==================================================  ==========  ==========
-replica swing (mV)                                  300.8       286.5
+replica swing, rep_off less rep (mV)               286.9       267.4
 start-up after a 10 ns ramp (ns)                    20.6        27.3
 overshoot after the ramp (%)                        0.29        0.04
 settling from the start of a 1 ms ramp (us)         994.5       995.9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), and one for each weakness that the project's own checks and probes found (rows P1 and P2). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. The change that added mismatch rows and wire resistance was reviewed once by hand before it was built (rows M1 to M4), and the bias that it brought was reviewed once more after it was built, with simulation of the extracted netlists (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P4). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +90,95 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - P1
      - The hand toggle rate of cml_buf_x1, 1 / (4 τ · atanh(2/3)) with τ = R_L · C_L from the extracted netlist, is 7.3 GHz at typ against the measured 3.8 GHz, a ratio of 1.9. The falling output settles with about 80 ps against the 43 ps of R_L · C_L, because the triode load's resistance rises over the swing.
      - low
-     - The hand check reads the netlist extracted with wire resistance. C_L counts every capacitor on every piece of Y and of the fanout's inputs, with the devices' junction, overlap and intrinsic capacitances at the output crossing, each weighted by how far its other net moves against Y, so the gate-drain capacitances of the pairs count about twice; C_L is 12.7 fF. R_L is the load's drop at the tail current over that current, the resistance that the replica bias sets, 5.39 kohm against 3.69 kohm for the chord to half the swing. The hand toggle rate is then 4.53 GHz against the measured 3.67 GHz, a ratio of 1.23. The falling edge still ends on the load's incremental resistance at the low level, 11.1 kohm, which the single-pole model leaves out.
+     - The hand check reads the netlist extracted with wire resistance. C_L counts every capacitor on every piece of Y and of the fanout's inputs, with the devices' junction, overlap and intrinsic capacitances at the output crossing, each weighted by how far its other net moves against Y, so the gate-drain capacitances of the pairs count about twice. R_L is the load's drop at the tail current over that current, the resistance that the replica bias sets. With the sizes of this release C_L is 15.7 fF and R_L 4.13 kohm, and the hand toggle rate is 4.78 GHz against the measured 3.92 GHz, a ratio of 1.22. The falling edge still ends on the load's incremental resistance at the low level, 6.9 kohm, which the single-pole model leaves out.
      - tests/test_hand_check.py, whose swing, delay and toggle comparisons hold within 0.6 to 1.6.
    * - P2
-     - Twenty mismatch samples of the cml_buf_x1 schematic at the slow corner spread the swing with a standard deviation of 41 mV, from 162 to 323 mV, so some samples fall below the 230 mV floor. Doubling the area of the pair, the tail or the loads cut it only to 34 to 38 mV.
+     - Twenty mismatch samples of the cml_buf_x1 schematic at the slow corner spread the swing with a standard deviation of 41 mV, from 162 to 323 mV, so some samples fall below the 230 mV floor. Doubling the area of the pair, the tail or the loads cut it only to 34 to 38 mV. On the extracted netlists with wire resistance and the sign-off command's 30 seeds, the first sizes give 200.6 to 416.3 mV at typ (standard deviation 51.3 mV, 7 samples outside) and 183.3 to 361.3 mV at slow (42.5 mV, 12 outside).
      - medium
-     - None yet. No locked row has samples. The spread is listed until a row with samples is locked and the buffer is sized for it.
-     - ``signoff sim signoff/cml.toml cml_buf_x1 --corner slow --schematic --samples 20``, listed as ``cml_buf_x1:mismatch``.
+     - The buffer and cml_bias were resized for matching, as cells.rst gives. The tail is 8/1 um, the loads 1.6/0.26 um and the pair 1.2/0.13 um. The replica in cml_bias is eight copies of the buffer, and its amplifier regulates the whole swing, which the half-circuit replica left short by the off side's drop. The 30 samples now lie from 256.7 to 295.8 mV at typ and from 241.1 to 278.5 mV at slow.
+     - Row buf_swing_mismatch at typ and slow, with rows buf_swing, buf_delay and buf_toggle.
+   * - P3
+     - Every cell was extracted with capacitance only. On main at fde2057, ``parasitics = "rc"`` gave cml_buf_x1 a delay of 49.1 ps against 47.5 ps, a toggle rate of 3.67 GHz against 3.81 GHz and a swing of 288.8 mV against 277.1 mV at typ, so the capacitance-only figures read fast.
+     - medium
+     - ``parasitics = "rc"`` in [library] of signoff/cml.toml, so every cell is extracted with wire resistance, and every figure of this release comes from that extraction. The hand check sums the wiring over every piece of a net that the resistors split.
+     - Every spec row of ``signoff run signoff/cml.toml``, and tests/test_hand_check.py.
+   * - P4
+     - The check that keeps Metal2 stubs apart left out the least-area lengthening of a stub and the longer pads of a lone Via1, so it could pass two stubs closer than the Metal2 space.
+     - low
+     - The check now measures all the Metal2 that a stub draws, pads and lengthening included.
+     - The cargo tests of route.rs, and drc of cml_bias.
+   * - M1
+     - While a latch holds with D opposite Q, the share 1 - s of the tail that the clock pair leaks into the sample pair pulls the high output down, so the hold swing is (2s - 1) · I_B · R_L. At the 90% floor of latch_steer that is 222 mV at typ and 197 mV at slow, below 230 mV.
+     - high
+     - The locked swing rows of cml_latch and cml_dff, plain and with mismatch, take that state, which asks for a steered share near 96 to 98%.
+     - Rows latch_swing, dff_swing, latch_swing_mismatch and dff_swing_mismatch. cml_latch and cml_dff are not built yet (pending ``cml:spec:latch_swing``, ``cml:spec:dff_swing``, ``cml:spec:latch_swing_mismatch`` and ``cml:spec:dff_swing_mismatch``).
+   * - M2
+     - The measured toggle rate times delay is 0.18, so buf_toggle needs about 72 ps at slow, and a buffer sized for matching reached 70 ps at slow in a schematic probe before extraction.
+     - high
+     - Matching area went first into the tail and into cml_bias, which add no output capacitance. The pair and loads grew only as far as the mismatch row needed, and the new layout joins the pair's drain to the load's in a straight Metal2 run, which keeps the wiring on the output short. The extracted buffer gives 63.1 ps and 2.93 GHz at slow.
+     - Rows buf_delay and buf_toggle at slow.
+   * - M3
+     - An 8/1 um tail puts about 70 fF on VRFN, so 60 tiles and 300 fF of track were estimated to start near 120 ns against the 100 ns row.
+     - high
+     - The reference is two tail units with half the resistor, which halves the source resistance of VRFN, and VRFP is driven by a follower.
+     - Rows bias_load_startup (44.4 ns at slow) and bias_load_overshoot (5.7% at typ), run with the new tile.
+   * - M4
+     - A matching-sized probe put VRFP near 0.08 V at slow, where the old amplifier's output sink leaves saturation and the loop gain falls while every locked row can still pass.
+     - medium
+     - The amplifier drives VRFP through an NMOS follower, whose drain sits at VDD, so VRFP may run close to VSS. The mismatch bench takes the saturation voltages of the amplifier's pair and mirror devices from copies at their operating points and prints how far VRFP may move before one of them leaves saturation.
+     - Rows bias_vrfp_range and bias_amp_margin over 30 samples at typ and slow. Row R2 records what this range leaves out.
+   * - R1
+     - At ss, 1.08 V the buffer's swing without mismatch is 237.0 mV at 25 C and 224.4 mV at -40 C, against 264.7 mV at 125 C. The amplifier's offset follows the difference of amp_x and amp_d, 18.2 mV at 25 C and 26.8 mV at -40 C, so it is balanced only at the slow corner. With mismatch at ss and 25 C, 48 of 100 samples fall below 230 mV.
+     - high
+     - None yet. The signed corners are typ and slow, and neither runs ss cold. The fix is more gain in the amplifier, or an amp_d that tracks amp_x, with swing rows at ss 25 C and -40 C.
+     - The reviewer's runs of the extracted netlists at those temperatures. Listed as ``review:cold_slow_swing``.
+   * - R2
+     - The loop's DC gain, measured with the loop cut at the replica's load gates, is 6.2 at typ and 3.5 at slow, so the loop removes about 78% of an error at slow while bias_vrfp_range passes. At fs, 1.08 V, 125 C it falls to 1.05 and the swing reaches 337.5 mV, and at ff, 1.32 V, 125 C the swing is 370.6 mV.
+     - high
+     - The copies in the mismatch bench now have the drawn sizes, and the margins of XM6 and XM8 are bound as well. The gain itself is not raised yet, and no row bounds the regulation.
+     - Rows bias_vrfp_range and bias_amp_margin. Listed as ``review:bias_loop_gain``.
+   * - R3
+     - The copies of the amplifier's devices in the mismatch bench still had the old amplifier's sizes, so the least margin read 12.2 mV at slow where copies drawn as the layout give 24.9 mV.
+     - low
+     - The copies are written finger by finger as the schematic gives them.
+     - Row bias_vrfp_range.
+   * - R4
+     - Beyond the 30 signed seeds the margin is thin. Seeds 31 to 530 at slow give a mean swing of 259.4 mV with a standard deviation of 11.7 mV, and seed 41 gives 226.6 mV, so about 0.6% of outputs fall below 230 mV.
+     - high
+     - None yet. The mean must rise, for instance through findings R1 and R5. Listed as ``review:mismatch_tail``.
+     - The reviewer's run of the mismatch bench with 500 seeds.
+   * - R5
+     - The replica's inputs are ideal, at VDD and 0.75 VDD, while a buffer in a chain sees its driver's levels. Without mismatch the replica's swing exceeds the buffer's by 7.0 mV at typ and 2.7 mV at slow.
+     - medium
+     - None yet. Arranging the eight copies as four driving four, and regulating the second four, would give the replica a driver like every buffer's at the same current and area. Listed as ``review:replica_chain``.
+     - The reviewer's runs of the extracted netlists.
+   * - R6
+     - With 60 tiles, VRFP climbs to 300 to 360 mV while the replica is starved, falls only through the sink XM15, and undershoots its final value by 66.4% at ss 25 C, 78.1% at ss -40 C and 26.8% at tt -40 C against the 10% row.
+     - medium
+     - None yet. The signed corners give 5.7% at typ and 0% at slow. A hold of VRFP near VSS until VRFN is up, or a stronger pull-down, would answer it. Listed as ``review:bias_load_cold``.
+     - Row bias_load_overshoot at typ and slow, and the reviewer's runs cold.
+   * - R7
+     - The unit tail draws 79.9 uA and cml_bias 1001.7 uA at typ, so div10 with 20 tails and one cml_bias draws 2.60 mA against its 2.5 mA target, and 18 tails at most fit.
+     - high
+     - None yet. Cutting the replica to two copies raised the buffer's standard deviation at slow from 11.4 to 16.5 mV in a probe, and a unit current of 60 uA would put the slow delay near 84 ps. The target or the unit current must change before div10. Listed as ``review:div10_current``.
+     - Rows bias_supply_current and buf_tail_current, stated.
+   * - R8
+     - On the new VRFN a tail of L = 1 um has a VDSAT of 274 mV at slow. The buffer's tail keeps 23 mV of margin, against 44 mV before, and a three-high latch stack reaches 50 mV only with sample and hold devices about four times the buffer's pair.
+     - high
+     - None yet. The tail's length and VRFN are to be chosen with cml_latch. Listed as ``review:latch_tail_headroom``.
+     - The reviewer's probe of a latch stack at slow. Rows latch_tail_margin and latch_steer come with cml_latch.
+   * - R9
+     - The schematics gave each device as one wide finger while the layout draws several, so schematic probes disagreed with the extracted netlist, by 38 mV on VRFN at typ and by 76 mV on one amplifier margin at slow.
+     - medium
+     - The schematics write each device drawn as fingers as one finger times m, which LVS merges as before.
+     - The lvs check of both cells.
+   * - R10
+     - At ss, 125 C the bias loop loses regulation near 1.0 V, and at tt, 1.0 V the swing is 229.0 mV against a VDD/4 of 250 mV. The fixed 230 mV floor lies above VDD/4 for any VDD below 0.92 V, which the planned supply sweep will meet.
+     - medium
+     - None yet. It belongs to the supply sweep of the next release. Listed as ``review:supply_sweep``.
+     - The reviewer's runs of the extracted netlists at lower supply.
+   * - R11
+     - The overshoot benches count only an excursion past the final value on the far side from where VRFP or VRFN stood at the end of the supply ramp. At typ VRFP stands 97% above its final value at 10 ns and falls to it from above, which they do not count.
+     - low
+     - None. The rows read overshoot as a crossing of the final value, and the fall from above is bounded by the start-up rows, which wait until both voltages stay within 2%.
+     - Rows bias_startup and bias_load_startup.

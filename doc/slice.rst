@@ -97,8 +97,9 @@ The SG13G2 Process Specification, section 2.15, allows 1 mA per micrometre of Me
 0.36 um, 0.36 mA on narrower lines, 0.4 mA per Via1 and 0.3 mA per contact, each for 11 years at
 105 C. The library takes 105 C as its lifetime temperature, so these limits apply as given, and
 the slow corner's 125 C bounds timing alone. A shared rail (1.00 um) therefore carries at most
-1.00 mA, and an outer rail of a column (0.50 um) at most 0.50 mA. With the unit tail current of 50 uA, a shared rail segment between two
-Metal4 supply straps may serve 20 unit tails of the two rows together.
+1.00 mA, and an outer rail of a column (0.50 um) at most 0.50 mA. With the unit tail current of
+80 uA at typ, a shared rail segment between two Metal4 supply straps may serve 12 unit tails of
+the two rows together.
 
 The rail check in ``crates/slicecount/src/rails.rs`` sums the constant tail currents of every
 tile between two straps on each segment, both rows of a shared rail included, and fails past the
