@@ -140,8 +140,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - R3
      - The copies of the amplifier's devices in the mismatch bench still had the old amplifier's sizes, so the least margin read 12.2 mV at slow where copies drawn as the layout give 24.9 mV.
      - low
-     - The copies are written finger by finger as the schematic gives them.
-     - Row bias_vrfp_range.
+     - The copies are written finger by finger as the schematic gives them, and a test holds them to it.
+     - Row bias_vrfp_range, and tests/test_copies.py, which compares each copy's model, width, length and m with the device of cells/cml_bias.spice it stands for.
    * - R4
      - Beyond the 30 signed seeds the margin is thin. Seeds 31 to 530 at slow give a mean swing of 259.4 mV with a standard deviation of 11.7 mV, and seed 41 gives 226.6 mV, so about 0.6% of outputs fall below 230 mV.
      - high
