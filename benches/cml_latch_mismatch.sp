@@ -1,0 +1,51 @@
+cml_latch swing under mismatch, driven by cml_buf_x1 and loaded by four, all sampled
+
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.include ../cells/cml_bias.spice
+.include ../cells/cml_buf_x1.spice
+.include ../cells/cml_latch.spice
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+Vdut vdd_dut 0 {vdd}
+Vtail vss_dut 0 0
+Xbias vrfp vrfn vdd 0 cml_bias
+
+* six states of 2 ns, CLK and D: 11 01 00 10 00 01, so that the latch holds 1 and then 0,
+* each first with D equal to Q and then with D opposite Q
+Vclk clk_sel 0 pwl(0 1 2n 1 2.05n 0 6n 0 6.05n 1 8n 1 8.05n 0)
+Vd d_sel 0 pwl(0 1 4n 1 4.05n 0 10n 0 10.05n 1)
+Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
+Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
+Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
+Bd_n d_in_n 0 V = {vdd} - {vdd}/4 * v(d_sel)
+Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
+Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
+Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut vss_dut cml_latch
+Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
+Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
+Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
+Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
+
+.control
+tran 5p 12n
+meas tran q_1 find v(q) at=1.95n
+meas tran q_n_1 find v(q_n) at=1.95n
+meas tran q_3 find v(q) at=5.95n
+meas tran q_n_3 find v(q_n) at=5.95n
+meas tran q_4 find v(q) at=7.95n
+meas tran q_n_4 find v(q_n) at=7.95n
+meas tran q_6 find v(q) at=11.95n
+meas tran q_n_6 find v(q_n) at=11.95n
+let open_q = q_1 - q_4
+let open_q_n = q_n_4 - q_n_1
+let held_q = q_3 - q_6
+let held_q_n = q_n_6 - q_n_3
+let open_swing = open_q lt open_q_n ? open_q : open_q_n
+let held_swing = held_q lt held_q_n ? held_q : held_q_n
+let swing_mv = 1000 * (open_swing lt held_swing ? open_swing : held_swing)
+print swing_mv
+.endc
+
+.end
