@@ -68,12 +68,12 @@ setplot const
 let settled = tran1.swing / 3
 let low_ghz = 0
 let high_ghz = 8
-repeat 8
+repeat 6
   setplot const
   let trial_ghz = (low_ghz + high_ghz) / 2
   let trial_hz = 1e9 * trial_ghz
-  let stop = 1n + 21 / trial_hz
-  let from = 1n + 12.95 / trial_hz
+  let stop = 1n + 17 / trial_hz
+  let from = 1n + 8.95 / trial_hz
   alterparam freq = $&trial_hz
   reset
   tran 2p $&stop 0 4p
