@@ -22,6 +22,7 @@ all: cells lvs abstracts
 setup: $(SETUP)
 $(SETUP): .ci/install
 	.ci/install
+	mkdir -p $(@D)
 	touch $@
 
 $(SLICECOUNT): $(SOURCES) | $(SETUP)
