@@ -34,6 +34,9 @@ pub struct Strip {
     pub pulls: Vec<(usize, i64)>,
     /// Width, centred on each bar, that its contacts and Metal1 keep to when set.
     pub bar_span: Option<i64>,
+    /// From the Activ to the bar's contacts: `BAR_CONT_GAP`, or down to Cnt.e where a strip
+    /// above or below leaves no more room.
+    pub bar_gap: i64,
 }
 
 /// Positions of contacts of pitch Cnt.a + Cnt.b centred in a span, given the enclosure at both ends.
@@ -53,7 +56,18 @@ pub fn snap(value: i64) -> i64 {
 
 impl Strip {
     pub fn new(width: i64, x: i64, y: i64, gate: Side) -> Self {
-        Strip { width, x, y, gate, fingers: Vec::new(), columns: Vec::new(), split: false, pulls: Vec::new(), bar_span: None }
+        Strip {
+            width,
+            x,
+            y,
+            gate,
+            fingers: Vec::new(),
+            columns: Vec::new(),
+            split: false,
+            pulls: Vec::new(),
+            bar_span: None,
+            bar_gap: BAR_CONT_GAP,
+        }
     }
 
     /// Source/drain nets and gates in order: net, gate, net, gate, ..., net.
@@ -85,9 +99,16 @@ impl Strip {
         }
     }
 
+    /// Contact rows of every source/drain column. A bar nearer the Activ than `BAR_CONT_GAP` pushes
+    /// them in from both ends, so that the columns' Metal1 keeps M1.b from the bar's.
+    fn sd_rows(&self) -> Vec<i64> {
+        let enclosure = CNT_C.value.max(M1_B.value + M1_C1.value - self.bar_gap);
+        contact_row(self.y, self.y + self.width, enclosure)
+    }
+
     /// Metal1 over the contacts of source/drain column `i`.
     pub fn sd_metal(&self, i: usize) -> Rect {
-        let rows = contact_row(self.y, self.y + self.width, CNT_C.value);
+        let rows = self.sd_rows();
         let x = self.sd_x(i);
         Rect::new(
             x - CNT_A.value / 2,
@@ -123,10 +144,16 @@ impl Strip {
         let pull = self.pulls.iter().find(|p| p.0 == first).map_or(0, |p| p.1);
         let (left, right) = if pull < 0 { (left + pull, right) } else { (left, right + pull) };
         let activ = self.activ();
+        let height = self.bar_height();
         match self.gate {
-            Side::Above => Rect::new(left, activ.y1 + GAT_D.value, right, activ.y1 + GAT_D.value + BAR_HEIGHT),
-            Side::Below => Rect::new(left, activ.y0 - GAT_D.value - BAR_HEIGHT, right, activ.y0 - GAT_D.value),
+            Side::Above => Rect::new(left, activ.y1 + GAT_D.value, right, activ.y1 + GAT_D.value + height),
+            Side::Below => Rect::new(left, activ.y0 - GAT_D.value - height, right, activ.y0 - GAT_D.value),
         }
+    }
+
+    /// Height of the poly bars above or below the Activ's Gat.d space.
+    pub fn bar_height(&self) -> i64 {
+        BAR_HEIGHT - BAR_CONT_GAP + self.bar_gap
     }
 
     /// Contact positions along a bar.
@@ -157,8 +184,8 @@ impl Strip {
     fn bar_contact_y(&self) -> (i64, i64) {
         let activ = self.activ();
         match self.gate {
-            Side::Above => (activ.y1 + BAR_CONT_GAP, activ.y1 + BAR_CONT_GAP + CNT_A.value),
-            Side::Below => (activ.y0 - BAR_CONT_GAP - CNT_A.value, activ.y0 - BAR_CONT_GAP),
+            Side::Above => (activ.y1 + self.bar_gap, activ.y1 + self.bar_gap + CNT_A.value),
+            Side::Below => (activ.y0 - self.bar_gap - CNT_A.value, activ.y0 - self.bar_gap),
         }
     }
 
@@ -184,7 +211,7 @@ impl Strip {
             cell.rect(GATPOLY, Rect::new(left, y0, left + length, y1));
         }
 
-        let rows = contact_row(activ.y0, activ.y1, CNT_C.value);
+        let rows = self.sd_rows();
         for i in 0..self.columns.len() {
             let x = self.sd_x(i) - CNT_A.value / 2;
             for &y in &rows {
@@ -409,6 +436,25 @@ mod tests {
         let m = pair();
         let gap = m.gate_metal(0, 0).y0 - m.sd_metal(0).y1;
         assert!(gap >= M1_B.value, "gap {gap}");
+    }
+
+    #[test]
+    fn a_close_bar_is_lower_and_costs_full_columns_a_contact() {
+        let tall = Strip::new(2000, 0, 750, Side::Above).chain(&["a", "b"], &[(1000, "G")]);
+        let close = Strip { bar_gap: CNT_E.value, ..tall.clone() };
+        assert_eq!(tall.bar(0, 0).y1 - close.bar(0, 0).y1, BAR_CONT_GAP - CNT_E.value);
+        assert_eq!(close.gate_metal(0, 0).y0 - close.activ().y1, CNT_E.value);
+        let gap = close.gate_metal(0, 0).y0 - close.sd_metal(0).y1;
+        assert!(gap >= M1_B.value, "gap {gap}");
+        let contacts = |s: &Strip| {
+            let mut cell = Cell::new("t");
+            s.draw(&mut cell);
+            cell.shapes.iter().filter(|c| c.0 == CONT).count()
+        };
+        assert_eq!(contacts(&tall) - contacts(&close), 2);
+        // a 1.2 um column has room to spare and keeps its three contacts
+        let short = Strip::new(1200, 0, 750, Side::Above).chain(&["a", "b"], &[(130, "G")]);
+        assert_eq!(contacts(&short), contacts(&Strip { bar_gap: CNT_E.value, ..short.clone() }));
     }
 
     #[test]
