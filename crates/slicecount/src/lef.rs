@@ -78,7 +78,9 @@ fn own_pins(cell: &Cell) -> Result<Vec<(String, Layer, Rect)>, String> {
 
 /// The pins of `cell` and of the cells it places, in its coordinates. A placed cell's pin counts
 /// only where its name is one of `ports`, as the rails and bias tracks of placed tiles are, since
-/// they join the cell's own by abutment; its other pins are wires inside the cell.
+/// they join the cell's own by abutment; its other pins are wires inside the cell. Where the cell
+/// draws a pin of that name itself, a placed pin counts only inside it: a placed latch's D pin
+/// that carries another net of a flip-flop is a wire there too.
 fn pin_shapes(cell: &Cell, library: &Library, ports: &[Port]) -> Result<Vec<(String, Layer, Rect)>, String> {
     type Pins = Vec<(String, Layer, Rect)>;
     fn placed(cell: &Cell, library: &Library, t: &Transform, out: &mut Pins) -> Result<(), String> {
@@ -95,7 +97,12 @@ fn pin_shapes(cell: &Cell, library: &Library, ports: &[Port]) -> Result<Vec<(Str
     let mut pins = own_pins(cell)?;
     let mut inner = Vec::new();
     placed(cell, library, &Transform::default(), &mut inner)?;
-    pins.extend(inner.into_iter().filter(|p| ports.iter().any(|port| port.name == p.0)));
+    let own = pins.clone();
+    let counts = |p: &(String, Layer, Rect)| {
+        let drawn: Vec<&Rect> = own.iter().filter(|q| q.0 == p.0).map(|q| &q.2).collect();
+        drawn.is_empty() || drawn.iter().any(|q| q.contains(&p.2))
+    };
+    pins.extend(inner.into_iter().filter(|p| ports.iter().any(|port| port.name == p.0) && counts(p)));
     Ok(pins)
 }
 
@@ -114,11 +121,13 @@ pub fn write_lef(cell: &Cell, library: &Library, ports: &[Port]) -> Result<Strin
 
     for port in ports {
         // a shape inside another of the same pin adds nothing to it
-        let mine: Vec<&(String, Layer, Rect)> = pins
-            .iter()
-            .filter(|p| p.0 == port.name)
-            .filter(|p| !pins.iter().any(|q| q.0 == p.0 && q.1 == p.1 && q.2 != p.2 && q.2.contains(&p.2)))
-            .collect();
+        let mut mine: Vec<&(String, Layer, Rect)> = Vec::new();
+        for p in pins.iter().filter(|p| p.0 == port.name) {
+            let inside = pins.iter().any(|q| q.0 == p.0 && q.1 == p.1 && q.2 != p.2 && q.2.contains(&p.2));
+            if !inside && !mine.contains(&p) {
+                mine.push(p);
+            }
+        }
         if mine.is_empty() {
             return Err(format!("{} has no pin shape for port {}", cell.name, port.name));
         }
@@ -268,6 +277,26 @@ mod tests {
         let obs = &lef[lef.find("OBS").unwrap()..];
         assert!(obs.contains("RECT 1.1 1 1.3 3 ;"));
         assert!(!obs.contains("RECT 0.96 0 1.92 0.5 ;"));
+    }
+
+    #[test]
+    fn a_port_drawn_over_one_placed_pin_leaves_the_others_as_wires() {
+        let (leaf, mut library) = little();
+        library.add(leaf);
+        let mut top = Cell::new("top");
+        top.rect(PR_BOUNDARY, Rect::new(0, 0, 1920, 7560));
+        top.place("little", Transform::shift(0, 0));
+        top.place("little", Transform::shift(960, 0));
+        top.rect(METAL2, Rect::new(1100, 1000, 1300, 3000));
+        top.rect(METAL2_PIN, Rect::new(1100, 1000, 1300, 3000));
+        top.label(METAL2_TEXT, 1200, 2000, "A");
+        let lef = write_lef(&top, &library, &[port("A", Direction::Input, Use::Signal)]).unwrap();
+        let pin = &lef[lef.find("PIN A").unwrap()..lef.find("END A").unwrap()];
+        assert_eq!(pin.matches(" RECT ").count(), 1, "{lef}");
+        assert!(pin.contains("RECT 1.1 1 1.3 3 ;"));
+        let obs = &lef[lef.find("OBS").unwrap()..];
+        assert!(obs.contains("RECT 0.14 1 0.34 3 ;"));
+        assert!(!obs.contains("RECT 1.1 1 1.3 3 ;"));
     }
 
     #[test]
