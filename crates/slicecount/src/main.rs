@@ -175,6 +175,8 @@ mod tests {
         (5, "cells", include_str!("cells/mod.rs")),
         (5, "cells", include_str!("cells/bias.rs")),
         (5, "cells", include_str!("cells/buf.rs")),
+        (5, "cells", include_str!("cells/dff.rs")),
+        (5, "cells", include_str!("cells/latch.rs")),
     ];
 
     /// First path segment after every `crate::`, in use lines and inline paths alike.

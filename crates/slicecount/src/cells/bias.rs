@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use geom::{Cell, Rect, Transform};
 
+use crate::cells::pin_shape;
 use crate::devices::{rppd, Side, Strip};
 use crate::layers::*;
 use crate::lef::{boundary, port, Direction, Port, Use};
@@ -99,20 +100,6 @@ pub fn ports() -> Vec<Port> {
     ]
 }
 
-/// The Metal2 pin shape of `port` in `cell`, the one its label lies on.
-fn m2_pin(cell: &Cell, port: &str) -> Rect {
-    let label = cell
-        .labels
-        .iter()
-        .find(|l| l.layer == METAL2_TEXT && l.text == port)
-        .unwrap_or_else(|| panic!("{} has no Metal2 label {port}", cell.name));
-    cell.shapes
-        .iter()
-        .find(|s| s.0 == METAL2_PIN && s.1.x0 <= label.x && label.x <= s.1.x1 && s.1.y0 <= label.y && label.y <= s.1.y1)
-        .unwrap_or_else(|| panic!("{} has no Metal2 pin shape under its label {port}", cell.name))
-        .1
-}
-
 /// Metal3 track of each replica net, whose line runs over every copy and takes the net's pin in
 /// each through a Via2. A track is free where its line keeps the Metal3 space from the buffer's
 /// own Metal3. A Via2 wholly on the pin comes first. One whose pad overlaps the pin's end, and so
@@ -129,7 +116,7 @@ fn replica_tracks(buffer: &Cell) -> BTreeMap<String, i64> {
         .collect();
     let mut choices = Vec::new();
     for &(pin_name, net) in REPLICA_PINS {
-        let pin = m2_pin(buffer, pin_name);
+        let pin = pin_shape(buffer, pin_name);
         let touches = move |m: &Rect| m.x0 <= pin.x1 && pin.x0 <= m.x1 && m.y0 <= pin.y1 && pin.y0 <= m.y1;
         let lands = |inside: bool| {
             free.iter().copied().filter(move |&t| {
@@ -258,7 +245,7 @@ pub fn layout(name: &str, buffer: &Cell) -> Cell {
         let dx = copy * copy_width;
         cell.place(&buffer.name, Transform::shift(dx, 0));
         for &(pin_name, net) in REPLICA_PINS {
-            landings.push(Landing { net: net.to_string(), x: dx + m2_pin(buffer, pin_name).cx() });
+            landings.push(Landing { net: net.to_string(), x: dx + pin_shape(buffer, pin_name).cx() });
         }
     }
 
@@ -315,7 +302,7 @@ mod tests {
         for &(pin_name, net) in REPLICA_PINS {
             let track = chosen[net];
             assert!(![VRFN_TRACK, VRFP_TRACK].contains(&track));
-            assert!(landing_pad(m2_pin(&buffer, pin_name), track).1.is_some(), "{net} on track {track}");
+            assert!(landing_pad(pin_shape(&buffer, pin_name), track).1.is_some(), "{net} on track {track}");
         }
         let mut all: Vec<i64> = chosen.values().copied().collect();
         all.sort();
@@ -327,7 +314,7 @@ mod tests {
     #[should_panic(expected = "no free Metal3 track crosses the A_N pin")]
     fn a_pin_that_no_free_track_crosses_panics() {
         let mut buffer = buffer();
-        let pin = m2_pin(&buffer, "A_N");
+        let pin = pin_shape(&buffer, "A_N");
         // the pin shrunk to lie between two tracks
         let y = m3_y(9) + M3_PITCH / 2;
         for (layer, rect) in buffer.shapes.iter_mut() {
@@ -359,7 +346,7 @@ mod tests {
         let width = boundary(&buffer.shapes).unwrap().width();
         for copy in 0..REPLICA {
             for &(pin_name, net) in REPLICA_PINS {
-                let x = copy * width + m2_pin(&buffer, pin_name).cx();
+                let x = copy * width + pin_shape(&buffer, pin_name).cx();
                 let at = Rect::centred(x, m3_y(tracks[net]), VN_A.value, VN_A.value);
                 assert!(cell.shapes.contains(&(VIA2, at)), "copy {copy} {pin_name}");
             }

@@ -1,11 +1,14 @@
 //! Every cell this build draws.
 
-use geom::{Cell, Library};
+use geom::{Cell, Library, Rect};
 
+use crate::layers::{METAL2_PIN, METAL2_TEXT};
 use crate::lef::Port;
 
 pub mod bias;
 pub mod buf;
+pub mod dff;
+pub mod latch;
 
 pub struct Design {
     pub cell: Cell,
@@ -24,7 +27,21 @@ impl Design {
     }
 }
 
-pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1"];
+/// The Metal2 pin shape of `port` in `cell`, the one its label lies on.
+pub fn pin_shape(cell: &Cell, port: &str) -> Rect {
+    let label = cell
+        .labels
+        .iter()
+        .find(|l| l.layer == METAL2_TEXT && l.text == port)
+        .unwrap_or_else(|| panic!("{} has no Metal2 label {port}", cell.name));
+    cell.shapes
+        .iter()
+        .find(|s| s.0 == METAL2_PIN && s.1.x0 <= label.x && label.x <= s.1.x1 && s.1.y0 <= label.y && label.y <= s.1.y1)
+        .unwrap_or_else(|| panic!("{} has no Metal2 pin shape under its label {port}", cell.name))
+        .1
+}
+
+pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1", "cml_latch", "cml_dff"];
 
 pub fn build(name: &str) -> Option<Design> {
     match name {
@@ -33,6 +50,11 @@ pub fn build(name: &str) -> Option<Design> {
             Some(Design { cell: bias::layout(name, &buffer), placed: vec![buffer], ports: bias::ports() })
         }
         "cml_buf_x1" => Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports() }),
+        "cml_latch" => Some(Design { cell: latch::layout(name), placed: Vec::new(), ports: latch::ports() }),
+        "cml_dff" => {
+            let latch = latch::layout("cml_latch");
+            Some(Design { cell: dff::layout(name, &latch), placed: vec![latch], ports: latch::ports() })
+        }
         _ => None,
     }
 }
