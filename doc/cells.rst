@@ -196,3 +196,96 @@ supply current (uA)                                 1001.7      707.5
 
 The supply current is five times the first design's 204 uA. The replica carries eight tail
 currents (640 uA at typ), the reference two, and the amplifier about 100 uA.
+
+cml_latch
+---------
+
+cml_latch is a D latch of two pairs on one tail. While CLK is 1 the sample pair steers the tail
+current by D, and while CLK_N is 1 the cross-coupled hold pair keeps Q. The clock pair between
+them and the tail runs in triode as a switch. Its tail is the buffer's, four fingers of 2/1 um, so
+that both mirror the same current from VRFN.
+
+=====  =========  ====================================
+port   direction  function
+=====  =========  ====================================
+D      input      data, MCML
+D_N    input      complement of D
+CLK    input      clock, MCML; Q follows D while CLK is 1
+CLK_N  input      complement of CLK
+Q      output     Q = D while CLK is 1, held while it is 0
+Q_N    output     complement of Q
+VRFP   input      load bias from cml_bias
+VRFN   input      tail bias from cml_bias
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ====================================
+
+The tile is 11.52 um wide (87.1 um\ :sup:`2`). The NMOS band holds two rows. Along its foot lie
+the tail, drawn as two strips of two fingers with a bar to each finger, and the clock strip between
+them. The sample and hold strips stand over all three. A 1.2 um strip fits over the 2 um tail only
+because the gate contacts of the tail and of the upper row sit at Cnt.e, 0.14 um from their Activ,
+instead of the usual 0.18 um. The upper row then ends 10 nm under the band's ceiling, and the
+tail's columns keep five contacts of six. The upper row's bars reach 0.05 um into the NWell, where
+no rule binds poly that is no gate.
+
+The sample and hold nodes each have a Metal1 bus under the upper row, between the tail's VRFN vias
+and the drain columns, and the clock strip's columns rise to them on Metal2. The loads are two
+strips of two fingers, each with its drain straight over a sample drain of its net, so that one
+Metal2 line joins both to the output's track.
+
+=========  ==========================================================================
+Metal3     use
+=========  ==========================================================================
+1          tail
+2          VRFN
+5          the clock strip's second gate run (CLK_N), out to the pin at the right end
+6          its first gate run (CLK), out to the pin at the left end
+7 to 12    free: the latch draws no Metal3 within Mn.b of them, for lines across it
+13, 14     Q, Q_N
+15         VRFP
+=========  ==========================================================================
+
+Each pin holds a Via2 wholly on it on every free track of its span. The pins over the upper row
+start above the Metal2 that rises to the buses, and stand 60 nm off the middle source column of
+their gate run, 0.45 um from the nearest drain's Metal2.
+
+=====  =============  ==============  ===========
+pin    Metal2 track   y span (um)     free tracks
+=====  =============  ==============  ===========
+CLK    1              2.585 to 5.395  7 to 12
+D      4              3.845 to 5.395  9 to 12
+D_N    8              3.845 to 5.395  9 to 12
+Q      14             3.845 to 5.815  9 to 12
+Q_N    18             3.845 to 6.235  9 to 12
+CLK_N  22             2.165 to 5.395  7 to 12
+=====  =============  ==============  ===========
+
+The strips name their gate nets and every gate reaches the pin of its net by that name, so that
+``tests/faults/latch_clock_data.patch`` exchanges clock and data in the layout by changing the
+names on the sample and clock strips.
+
+cml_dff
+-------
+
+cml_dff is a flip-flop of two cml_latch tiles. The master is open while CLK is 0 and the slave
+while CLK is 1, so that Q takes D at the rising edge of CLK. Its ports are those of cml_latch.
+
+The tile is 23.04 um wide (174.2 um\ :sup:`2`): the master's tile and the slave's, placed side by
+side with the master on the left. It draws its rails, wells, implants and bias tracks over its
+whole width and no ties of its own. The four nets between the latches each take one Metal3 line on
+a free track, with a Via2 on each pin, chosen by ``route::choose_tracks`` among the tracks that
+both pins hold. Tracks 11 and 12 stay free across the flip-flop.
+
+=====  ============  ===================================
+net    Metal3 track  pins joined
+=====  ============  ===================================
+CLK    7             master's CLK_N, slave's CLK
+CLK_N  8             master's CLK, slave's CLK_N
+m      9             master's Q, slave's D
+m_n    10            master's Q_N, slave's D_N
+=====  ============  ===================================
+
+D and D_N are labelled in the flip-flop over the master's pins, and CLK, CLK_N, Q and Q_N over the
+slave's. The LEF writer counts a placed pin under a port's name only inside a pin that the cell
+draws itself under that name, so the slave's D pin, which carries m, is an obstruction in the
+abstract.

@@ -16,7 +16,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - At the slow corner with CLK and D both high, the conducting clock device of the three-high latch stack has V_DS of about 151 mV against a V_DSAT near 300 mV. The clock and data margins add up to 40 to 55 mV for every sizing tried, so no latch could hold 50 mV on all three levels.
      - high
      - The clock pair runs in triode as a switch by design. The rows bind the tail margin (50 mV), the margin of the conducting sample or hold device (50 mV) and the share of tail current the clock pair steers (90 %), and the least margin over the three levels is stated without a bound. The tail is sized for the stack, and V_DSAT is computed from node voltages because extracted devices are renumbered.
-     - Rows latch_tail_margin, latch_data_margin and latch_steer, and the latch headroom study. cml_latch is not built yet, so these are pending as ``cml:spec:latch_tail_margin``, ``cml:spec:latch_data_margin``, ``cml:spec:latch_steer`` and ``study:headroom``.
+     - Rows latch_tail_margin, latch_data_margin and latch_steer, and the latch headroom study. cml_latch is drawn but has no bench yet, so these are pending as ``cml:spec:latch_tail_margin``, ``cml:spec:latch_data_margin``, ``cml:spec:latch_steer`` and ``study:headroom``.
    * - 2
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
@@ -111,7 +111,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - While a latch holds with D opposite Q, the share 1 - s of the tail that the clock pair leaks into the sample pair pulls the high output down, so the hold swing is (2s - 1) · I_B · R_L. At the 90% floor of latch_steer that is 222 mV at typ and 197 mV at slow, below 230 mV.
      - high
      - The locked swing rows of cml_latch and cml_dff, plain and with mismatch, take that state, which asks for a steered share near 96 to 98%.
-     - Rows latch_swing, dff_swing, latch_swing_mismatch and dff_swing_mismatch. cml_latch and cml_dff are not built yet (pending ``cml:spec:latch_swing``, ``cml:spec:dff_swing``, ``cml:spec:latch_swing_mismatch`` and ``cml:spec:dff_swing_mismatch``).
+     - Rows latch_swing, dff_swing, latch_swing_mismatch and dff_swing_mismatch. cml_latch and cml_dff are drawn but have no benches yet (pending ``cml:spec:latch_swing``, ``cml:spec:dff_swing``, ``cml:spec:latch_swing_mismatch`` and ``cml:spec:dff_swing_mismatch``).
    * - M2
      - The measured toggle rate times delay is 0.18, so buf_toggle needs about 72 ps at slow, and a buffer sized for matching reached 70 ps at slow in a schematic probe before extraction.
      - high
