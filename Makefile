@@ -1,4 +1,4 @@
-CELLS := cml_bias cml_buf_x1
+CELLS := cml_bias cml_buf_x1 cml_latch cml_dff
 SLICECOUNT := target/release/slicecount
 CONFIG := signoff/cml.toml
 VENV := build/venv
@@ -22,6 +22,7 @@ all: cells lvs abstracts
 setup: $(SETUP)
 $(SETUP): .ci/install
 	.ci/install
+	mkdir -p $(@D)
 	touch $@
 
 $(SLICECOUNT): $(SOURCES) | $(SETUP)
