@@ -12,10 +12,10 @@ cml_dff swing at both clock levels and divide-by-2 rate, driven by cml_buf_x1 an
 Vdd vdd 0 {vdd}
 Xbias vrfp vrfn vdd 0 cml_bias
 
-* swing: CLK rises at 2 and 8 ns and falls at 6 and 12 ns, D turns against Q at 4 and 10 ns,
-* so that Q is held at 1 and then at 0, each with CLK high and then low, D opposite Q
-Vclk clk_sel 0 pwl(0 0 2n 0 2.05n 1 6n 1 6.05n 0 8n 0 8.05n 1 12n 1 12.05n 0)
-Vd d_sel 0 pwl(0 1 4n 1 4.05n 0 10n 0 10.05n 1)
+* swing: CLK rises at 1 and 5.5 ns and falls at 3.5 and 8 ns, D turns against Q 0.5 ns after
+* each rise, so that Q is held at 1 and then at 0, each with CLK high and then low, D opposite Q
+Vclk clk_sel 0 pwl(0 0 1n 0 1.05n 1 3.5n 1 3.55n 0 5.5n 0 5.55n 1 8n 1 8.05n 0)
+Vd d_sel 0 pwl(0 1 1.5n 1 1.55n 0 6n 0 6.05n 1)
 Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
@@ -42,15 +42,15 @@ Xdiv_load4 q_div q_div_n div_out4 div_out4_n vrfp vrfn vdd 0 cml_buf_x1
 .ic v(q_div)=1 v(q_div_n)=0.8
 
 .control
-tran 5p 14n
-meas tran q_a1 find v(q) at=5.95n
-meas tran q_n_a1 find v(q_n) at=5.95n
-meas tran q_b1 find v(q) at=7.95n
-meas tran q_n_b1 find v(q_n) at=7.95n
-meas tran q_a0 find v(q) at=11.95n
-meas tran q_n_a0 find v(q_n) at=11.95n
-meas tran q_b0 find v(q) at=13.95n
-meas tran q_n_b0 find v(q_n) at=13.95n
+tran 5p 10n
+meas tran q_a1 find v(q) at=3.45n
+meas tran q_n_a1 find v(q_n) at=3.45n
+meas tran q_b1 find v(q) at=5.45n
+meas tran q_n_b1 find v(q_n) at=5.45n
+meas tran q_a0 find v(q) at=7.95n
+meas tran q_n_a0 find v(q_n) at=7.95n
+meas tran q_b0 find v(q) at=9.95n
+meas tran q_n_b0 find v(q_n) at=9.95n
 let high_q = q_a1 - q_a0
 let high_q_n = q_n_a0 - q_n_a1
 let low_q = q_b1 - q_b0
@@ -67,16 +67,16 @@ print swing_mv
 setplot const
 let settled = tran1.swing / 3
 let low_ghz = 0
-let high_ghz = 8
+let high_ghz = 6.4
 repeat 6
   setplot const
   let trial_ghz = (low_ghz + high_ghz) / 2
   let trial_hz = 1e9 * trial_ghz
-  let stop = 1n + 17 / trial_hz
-  let from = 1n + 8.95 / trial_hz
+  let stop = 1n + 15 / trial_hz
+  let from = 1n + 6.95 / trial_hz
   alterparam freq = $&trial_hz
   reset
-  tran 2p $&stop 0 4p
+  tran 4p $&stop 0 5p
   let difference = v(q_div) - v(q_div_n)
   let divides = 1
   let sample_at = from

@@ -12,10 +12,10 @@ Vdut vdd_dut 0 {vdd}
 Vtail vss_dut 0 0
 Xbias vrfp vrfn vdd 0 cml_bias
 
-* six states of 2 ns, CLK and D: 11 01 00 10 00 01, so that the latch holds 1 and then 0,
-* each first with D equal to Q and then with D opposite Q
-Vclk clk_sel 0 pwl(0 1 2n 1 2.05n 0 6n 0 6.05n 1 8n 1 8.05n 0)
-Vd d_sel 0 pwl(0 1 4n 1 4.05n 0 10n 0 10.05n 1)
+* four states: open with Q at 1 until 2 ns, holding 1 against D until 4.3 ns, open with Q at 0
+* until 6.3 ns, holding 0 against D to the end; D turns 0.3 ns after CLK falls
+Vclk clk_sel 0 pwl(0 1 2n 1 2.05n 0 4.3n 0 4.35n 1 6.3n 1 6.35n 0)
+Vd d_sel 0 pwl(0 1 2.3n 1 2.35n 0 6.6n 0 6.65n 1)
 Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
@@ -29,15 +29,15 @@ Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 
 .control
-tran 5p 12n
+tran 5p 8.6n
 meas tran q_1 find v(q) at=1.95n
 meas tran q_n_1 find v(q_n) at=1.95n
-meas tran q_3 find v(q) at=5.95n
-meas tran q_n_3 find v(q_n) at=5.95n
-meas tran q_4 find v(q) at=7.95n
-meas tran q_n_4 find v(q_n) at=7.95n
-meas tran q_6 find v(q) at=11.95n
-meas tran q_n_6 find v(q_n) at=11.95n
+meas tran q_3 find v(q) at=4.25n
+meas tran q_n_3 find v(q_n) at=4.25n
+meas tran q_4 find v(q) at=6.25n
+meas tran q_n_4 find v(q_n) at=6.25n
+meas tran q_6 find v(q) at=8.55n
+meas tran q_n_6 find v(q_n) at=8.55n
 let open_q = q_1 - q_4
 let open_q_n = q_n_4 - q_n_1
 let held_q = q_3 - q_6
