@@ -10,8 +10,8 @@ CELLS = ("cml_bias", "cml_buf_x1", "cml_latch")
 # hand figure against simulated figure, in volts
 AGREEMENT = 0.020
 
-# 2 phi_F of the body-effect term; the body factor is fitted with the source at VDD/2, inside the
-# range of the stack's source levels, so the result depends little on this value
+# 2 phi_F of the body-effect term. The body factor is fitted with the source at VDD/2, inside the
+# range of the stack's source levels, so the hand levels depend little on this value.
 SURFACE = 0.8
 
 # clock, data and stored Q of the six states of 2 ns, as in the latch bench
@@ -156,7 +156,7 @@ def body_fit(model, gate_source, current, source_bulk):
 
 
 def roles(latch):
-    """Schematic devices of the latch by what they connect: tail, clock, sample, hold and load."""
+    """Schematic devices of the latch by role, found from what they connect."""
     found = {"tail": [], "clock": [], "sample": [], "hold": [], "load": []}
     for device in latch.devices:
         nodes = device.get("nodes")

@@ -125,7 +125,7 @@ def test_bisection_two_steps_at_a_time(steps, limit):
     assert sum(1 if count == 1 else 2 for count in trials) == steps
 
 
-# ngspice output, replayed from runs of the three decks; trials pass up to 2.75 GHz
+# ngspice output, replayed from runs of the three decks, with trials passing up to 2.75 GHz
 @pytest.fixture
 def replay(monkeypatch):
     def use(delay="toggle_delay.txt", swing="toggle_swing.txt", passing="toggle_trial_passing.txt", failing="toggle_trial_failing.txt"):

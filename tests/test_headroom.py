@@ -14,9 +14,9 @@ from headroom import (
 
 CASES = os.path.join(handcheck.ROOT, "tests", "cases")
 
-# hand levels more than 20 mV from the simulation, explained in the manual's page on the stack
+# hand levels more than 20 mV from the simulation, explained in Latch stack headroom, Differences over 20 mV
 SQUARE_LAW_VDSAT = "the square law puts VDSAT at VGS - VT, where PSP's vdss lies near (VGS - VT)/n"
-CLOCK_VDSAT = "the clock device's square-law VDSAT leaves out n and velocity saturation"
+CLOCK_VDSAT = "the clock device's square-law VDSAT leaves out the slope factor n"
 DIODE_FIT = "the pair size is fitted diode-connected, where DIBL gives it a lower threshold than at its own VDS"
 OFF_SIDE = "the hand levels leave out the current of the off side, which the load turns into a rise of the low level"
 MISSES = {

@@ -149,7 +149,7 @@ def transparent_delay(figures):
 
 
 def rate_from_delay(delay):
-    """Highest clock frequency of the divider by hand: each latch passes the edge within half a period."""
+    """Highest clock frequency of the divider by hand, at which each latch passes the edge within half a period."""
     return 1 / (2 * delay)
 
 
@@ -205,7 +205,7 @@ def bisect(passes, low, high, steps):
 
 
 def searched_rate(rate):
-    """The divider's rate in hertz; a result at either end of the search is no measurement."""
+    """The divider's rate in hertz. A result at either end of the search is no measurement."""
     low, high = SEARCH_GHZ
     resolution = (high - low) / 2 ** STEPS
     if rate < low + resolution / 2:
