@@ -220,6 +220,32 @@ VDD    inout      supply
 VSS    inout      ground
 =====  =========  ====================================
 
+=============  =======================  ==========================================
+device         size                     role
+=============  =======================  ==========================================
+XM1, XM2       1.2/0.13 um, 4 fingers   sample pair on D and D_N
+XM3, XM4       1.2/0.13 um, 4 fingers   hold pair, cross-coupled
+XM5, XM6       1.2/0.13 um, 4 fingers   clock pair, a switch in triode
+XM7            2/1 um, 4 fingers        tail, the buffer's
+XM8, XM9       0.84/0.26 um, 2 fingers  loads
+=============  =======================  ==========================================
+
+Clock and data share the MCML levels, so the conducting clock device runs in triode with a V_DS
+equal to its V_GS less that of the data device above it. VRFN gives any tail of the unit current a
+V_DSAT of 274 mV at the slow corner, so the tail keeps 50 mV of margin only while the V_GS of the
+conducting data device and the V_DS of the clock device add up to less than about 0.76 V at
+1.08 V. Each of the three pairs above the tail is therefore four times as wide as the buffer's
+pair. The hold pair binds in the held state and the sample pair in the open state, and the clock
+pair sets both the clock device's V_DS and the share of the current that it steers. The
+operating point of the stack at the slow corner, by hand and simulated, is on the headroom page.
+
+While the latch holds with D opposite Q, the current that leaks through the off clock device flows
+through the sample pair into the high output and pulls it down, so the held swing is
+(2s - 1) I_B R_L for a steered share s. The leak grows steeply as the clock input's swing shrinks,
+so the mismatch of the cml_buf_x1 that drives CLK moves the held swing more than the latch's own
+devices do (design review row P6). The loads are 5% wider than the buffer's, so that the held
+swing sits near the middle of the window at both corners.
+
 The tile is 11.52 um wide (87.1 um\ :sup:`2`). The NMOS band holds two rows. Along its foot lie
 the tail, drawn as two strips of two fingers with a bar to each finger, and the clock strip between
 them. The sample and hold strips stand over all three. A 1.2 um strip fits over the 2 um tail only
@@ -264,6 +290,34 @@ The strips name their gate nets and every gate reaches the pin of its net by tha
 ``tests/faults/latch_clock_data.patch`` exchanges clock and data in the layout by changing the
 names on the sample and clock strips.
 
+The figures of cml_latch and cml_dff come from the sign-off run at commit b3a9eb2. They are taken
+with D and CLK each driven by a cml_buf_x1 and the outputs loaded by four cml_buf_x1 inputs, in six states with CLK and D at 11, 01, 00, 10, 00 and 01. The swing is the
+least of the open and held swings, the held one with D opposite Q. Each margin is the least over
+the six states.
+
+================================================  ========  ========
+figure                                            typ       slow
+================================================  ========  ========
+DC output swing, least of open and held (mV)      300.4     288.4
+tail margin, VDS - VDSAT of XM7 (mV)              225.5     89.6
+data margin, conducting sample or hold (mV)       158.6     118.0
+clock margin, conducting clock device (mV)        -159.4    -159.0
+headroom, least of the three (mV)                 -159.4    -159.0
+share of the tail steered by the clock pair (%)   97.9      96.2
+tail current (uA)                                 81.9      58.8
+================================================  ========  ========
+
+``benches/cml_latch_mismatch.sp`` takes the open and held swings of Q and Q_N through four of the
+states, with the latch, its drivers, its loads and cml_bias all sampled, over the 30 fixed seeds
+of the sign-off command.
+
+==================================  ================  ================
+30 samples                          typ               slow
+==================================  ================  ================
+least and greatest swing (mV)       271.6 to 320.2    253.4 to 314.4
+mean and standard deviation (mV)    295.2, 13.6       282.4, 17.1
+==================================  ================  ================
+
 cml_dff
 -------
 
@@ -289,3 +343,26 @@ D and D_N are labelled in the flip-flop over the master's pins, and CLK, CLK_N, 
 slave's. The LEF writer counts a placed pin under a port's name only inside a pin that the cell
 draws itself under that name, so the slave's D pin, which carries m, is an obstruction in the
 abstract.
+
+The flip-flop's swing is the least over both clock levels, each with D opposite Q, with D and CLK
+each driven by a cml_buf_x1 and four cml_buf_x1 inputs on Q. Its divide-by-2 rate is found with
+Q_N fed back to D, CLK driven by a cml_buf_x1 from an ideal pulse, and the same four loads, by
+bisection over 0 to 6.4 GHz in six steps. A trial passes when Q - Q_N changes sign between each two
+of eight rising clock edges and stands at least a third of the DC swing from zero before each.
+
+================================================  ========  ========
+figure                                            typ       slow
+================================================  ========  ========
+DC output swing, least of both clock levels (mV)  299.0     286.0
+divide-by-2 rate (GHz)                            2.6       1.9
+swing over 30 samples, least to greatest (mV)     274.5 to  254.1 to
+                                                  323.1     314.3
+standard deviation over 30 samples (mV)           11.9      14.5
+================================================  ========  ========
+
+The divide-by-2 rate misses the 4 GHz of dff_toggle by a wide margin. The stack's tail margin asks
+for sample, hold and clock devices whose capacitance holds the latch's delay near 128 ps at typ
+with this load (tests/test_dff_toggle_hand.py, which compares 1 / (2 t_d) with its own
+divide-by-2 run), and the clock pairs of both latches put 9.6 um of gate on each clock input, which
+slows the buffer that drives CLK. Design review row P5 gives the sizings tried and the fixes
+proposed.

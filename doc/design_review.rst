@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P4). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - At the slow corner with CLK and D both high, the conducting clock device of the three-high latch stack has V_DS of about 151 mV against a V_DSAT near 300 mV. The clock and data margins add up to 40 to 55 mV for every sizing tried, so no latch could hold 50 mV on all three levels.
      - high
      - The clock pair runs in triode as a switch by design. The rows bind the tail margin (50 mV), the margin of the conducting sample or hold device (50 mV) and the share of tail current the clock pair steers (90 %), and the least margin over the three levels is stated without a bound. The tail is sized for the stack, and V_DSAT is computed from node voltages because extracted devices are renumbered.
-     - Rows latch_tail_margin, latch_data_margin and latch_steer, and the latch headroom study. cml_latch is drawn but has no bench yet, so these are pending as ``cml:spec:latch_tail_margin``, ``cml:spec:latch_data_margin``, ``cml:spec:latch_steer`` and ``study:headroom``.
+     - Rows latch_tail_margin, latch_data_margin and latch_steer at typ and slow, row latch_headroom (stated), and the operating point of the stack by hand and simulated on the headroom page, with tests/test_headroom.py. Twelve hand figures differ by more than 20 mV and are listed as ``headroom:hand_figures``.
    * - 2
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
      - buf_toggle is at least 2.5 GHz and dff_toggle at least 4 GHz, both by the two-thirds swing criterion. A gate's toggle rate is compared with 1 / (4 τ · atanh(2/3)), and 1 / (2 t_d) is kept for the divide-by-2 flip-flop alone.
-     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). dff_toggle and its 1 / (2 t_d) check come with cml_dff (pending ``cml:spec:dff_toggle``).
+     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). Row dff_toggle, and tests/test_dff_toggle_hand.py, which compares the divide-by-2 rate of cml_dff at typ with 1 / (2 t_d) of its latch, 1.42 times the measured rate. dff_toggle misses its 4 GHz (row P5).
    * - 3
      - cml_pdly3 switched only its weight-1, 2 and 4 tails, so code 0 left no tail current, no swing and no delay. The monotonic row would fail a clean copy, and the code-bit fault could not turn a passing item into a failing one.
      - high
@@ -31,7 +31,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - A swing fixed at 300 mV by a divider across the supply falls to 270 mV at the slow corner, below the 280 mV bound first proposed, and simple current references gave 216 or 331 mV.
      - medium
      - The swing is VDD / 4, which is 300 mV at typ and 270 mV at slow. bias_swing is 255 to 315 mV, and the swing window of every cell is 230 to 350 mV.
-     - Rows bias_swing and buf_swing, and tests/test_hand_check.py, which compares the buffer's swing with I_B · R_L. The swing rows of later cells come with them (pending ``cml:spec:latch_swing`` and ``cml:spec:dff_swing``).
+     - Rows bias_swing and buf_swing, and tests/test_hand_check.py, which compares the buffer's swing with I_B · R_L. Rows latch_swing and dff_swing.
    * - 5
      - Density is judged over the cell's extent. With no fill, TopMetal1 and TopMetal2 sit at 0 % against a 25 % minimum, so density set on div10 in the main configuration would fail every CI run.
      - high
@@ -107,11 +107,26 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - low
      - The check now measures all the Metal2 that a stub draws, pads and lengthening included.
      - The cargo tests of route.rs, and drc of cml_bias.
+   * - P5
+     - cml_dff divides by two only up to 2.6 GHz at typ and 1.9 GHz at slow, against the 4 GHz of dff_toggle. The latch's stack must keep its tail 50 mV out of saturation on a VRFN whose V_DSAT is 274 mV at slow, which asks for sample, hold and clock devices four times the buffer's pair. In schematic probes at slow with five cml_buf_x1 inputs on Q, each sizing tried that kept 50 mV of tail margin had a transparent delay of 142 ps or more. The fastest latch that still held its state with D opposite Q took 122 ps, and kept 38 mV of tail margin and a held swing of 221 mV. The clock pair's gates, 9.6 um on each clock net of the flip-flop, also slow the cml_buf_x1 that drives CLK.
+     - high
+     - None within the latch. A tail of twice the W/L at the unit current has a V_DSAT of 219 mV at slow against 270 mV (a single device at ss, 125 C), which would let the stack's devices shrink, but it changes cml_bias's reference and every tail. A clock buffer of twice the current inside the flip-flop would answer the slow clock edges only. Listed as ``cml:spec:dff_toggle``.
+     - Row dff_toggle at typ and slow, and tests/test_dff_toggle_hand.py.
+   * - P6
+     - The held swing of cml_latch spreads under mismatch mostly through the cml_buf_x1 that drives CLK. With every device of the latch at its nominal value, 16 mismatch samples of the schematics at slow kept a standard deviation of 16.7 mV, of which cml_bias gave 9.5 mV and the clock driver most of the rest. The leak through the off clock device grows steeply as the clock's swing shrinks.
+     - medium
+     - The clock pair and the data devices are wide enough that the pair steers 96% of the tail at slow, and the loads are 5% wider than the buffer's, so that the held swing sits near the middle of the window at both corners.
+     - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow, and row latch_steer.
+   * - P7
+     - A hold pair of 1.8 um a side or less loses the held state at slow when D turns against Q, because the current that leaks through the sample pair then outweighs the hold pair's regeneration. Schematic probes of such latches gave negative held swings.
+     - high
+     - The hold pair is 4.8 um a side, as wide as the sample pair.
+     - Rows latch_swing and dff_swing, which take the held state with D opposite Q.
    * - M1
      - While a latch holds with D opposite Q, the share 1 - s of the tail that the clock pair leaks into the sample pair pulls the high output down, so the hold swing is (2s - 1) · I_B · R_L. At the 90% floor of latch_steer that is 222 mV at typ and 197 mV at slow, below 230 mV.
      - high
      - The locked swing rows of cml_latch and cml_dff, plain and with mismatch, take that state, which asks for a steered share near 96 to 98%.
-     - Rows latch_swing, dff_swing, latch_swing_mismatch and dff_swing_mismatch. cml_latch and cml_dff are drawn but have no benches yet (pending ``cml:spec:latch_swing``, ``cml:spec:dff_swing``, ``cml:spec:latch_swing_mismatch`` and ``cml:spec:dff_swing_mismatch``).
+     - Rows latch_swing, dff_swing, latch_swing_mismatch and dff_swing_mismatch. All four at typ and slow.
    * - M2
      - The measured toggle rate times delay is 0.18, so buf_toggle needs about 72 ps at slow, and a buffer sized for matching reached 70 ps at slow in a schematic probe before extraction.
      - high
@@ -165,8 +180,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - R8
      - On the new VRFN a tail of L = 1 um has a VDSAT of 274 mV at slow. The buffer's tail keeps 23 mV of margin, against 44 mV before, and a three-high latch stack reaches 50 mV only with sample and hold devices about four times the buffer's pair.
      - high
-     - None yet. The tail's length and VRFN are to be chosen with cml_latch. Listed as ``review:latch_tail_headroom``.
-     - The reviewer's probe of a latch stack at slow. Rows latch_tail_margin and latch_steer come with cml_latch.
+     - The latch keeps the buffer's tail and VRFN, and its sample, hold and clock devices are four 1.2/0.13 um fingers each, which gives its tail 89.6 mV of margin at slow. The cost is the flip-flop's speed (row P5). The buffer's own 23 mV stays as it is. Listed as ``review:latch_tail_headroom``.
+     - The reviewer's probe of a latch stack at slow, and rows latch_tail_margin and latch_steer at typ and slow.
    * - R9
      - The schematics gave each device as one wide finger while the layout draws several, so schematic probes disagreed with the extracted netlist, by 38 mV on VRFN at typ and by 76 mV on one amplifier margin at slow.
      - medium
