@@ -37,6 +37,11 @@ pub struct Strip {
     /// From the Activ to the bar's contacts: `BAR_CONT_GAP`, or down to Cnt.e where a strip
     /// above or below leaves no more room.
     pub bar_gap: i64,
+    /// One contact centred at x on a run's bar, keyed by the run's first finger; the bar reaches
+    /// past its fingers to hold it.
+    pub contact_at: Vec<(usize, i64)>,
+    /// Bars without contacts or Metal1, for gates joined by poly alone.
+    pub bare: bool,
 }
 
 /// Positions of contacts of pitch Cnt.a + Cnt.b centred in a span, given the enclosure at both ends.
@@ -67,6 +72,8 @@ impl Strip {
             pulls: Vec::new(),
             bar_span: None,
             bar_gap: BAR_CONT_GAP,
+            contact_at: Vec::new(),
+            bare: false,
         }
     }
 
@@ -143,6 +150,10 @@ impl Strip {
         };
         let pull = self.pulls.iter().find(|p| p.0 == first).map_or(0, |p| p.1);
         let (left, right) = if pull < 0 { (left + pull, right) } else { (left, right + pull) };
+        let (left, right) = match self.contact_at.iter().find(|c| c.0 == first) {
+            Some(&(_, x)) => (left.min(x - least / 2), right.max(x + least / 2)),
+            None => (left, right),
+        };
         let activ = self.activ();
         let height = self.bar_height();
         match self.gate {
@@ -157,7 +168,10 @@ impl Strip {
     }
 
     /// Contact positions along a bar.
-    fn bar_contacts(&self, bar: Rect) -> Vec<i64> {
+    fn bar_contacts(&self, first: usize, bar: Rect) -> Vec<i64> {
+        if let Some(&(_, x)) = self.contact_at.iter().find(|c| c.0 == first) {
+            return vec![x - CNT_A.value / 2];
+        }
         match self.bar_span {
             Some(span) if span < bar.width() => {
                 let x0 = snap(bar.cx() - span / 2);
@@ -170,7 +184,7 @@ impl Strip {
     /// Metal1 over a bar's contacts.
     pub fn gate_metal(&self, first: usize, last: usize) -> Rect {
         let bar = self.bar(first, last);
-        let xs = self.bar_contacts(bar);
+        let xs = self.bar_contacts(first, bar);
         let (y0, y1) = self.bar_contact_y();
         Rect::new(xs[0] - M1_C1.value, y0, xs[xs.len() - 1] + CNT_A.value + M1_C1.value, y1)
     }
@@ -197,7 +211,10 @@ impl Strip {
         for (first, last, _) in self.runs() {
             let bar = self.bar(first, last);
             cell.rect(GATPOLY, bar);
-            for x in self.bar_contacts(bar) {
+            if self.bare {
+                continue;
+            }
+            for x in self.bar_contacts(first, bar) {
                 cell.rect(CONT, Rect::new(x, cy0, x + CNT_A.value, cy0 + CNT_A.value));
             }
             cell.rect(METAL1, self.gate_metal(first, last));
@@ -455,6 +472,32 @@ mod tests {
         // a 1.2 um column has room to spare and keeps its three contacts
         let short = Strip::new(1200, 0, 750, Side::Above).chain(&["a", "b"], &[(130, "G")]);
         assert_eq!(contacts(&short), contacts(&Strip { bar_gap: CNT_E.value, ..short.clone() }));
+    }
+
+    #[test]
+    fn a_placed_contact_stretches_its_bar_alone() {
+        let plain = pair();
+        let placed = Strip { contact_at: vec![(1, plain.sd_x(0))], split: true, ..pair() };
+        let bar = placed.bar(1, 1);
+        assert!(bar.x0 <= plain.sd_x(0) - CNT_A.value / 2 - CNT_D.value);
+        assert_eq!(placed.gate_metal(1, 1).cx(), plain.sd_x(0));
+        assert_eq!(placed.gate_metal(1, 1).width(), CNT_A.value + 2 * M1_C1.value);
+        let split = Strip { split: true, ..pair() };
+        assert_eq!(placed.bar(2, 2), split.bar(2, 2));
+        assert_eq!(placed.bar(1, 1).x1, split.bar(1, 1).x1);
+    }
+
+    #[test]
+    fn bare_bars_draw_no_contact_or_metal() {
+        let count = |s: &Strip, layer| {
+            let mut cell = Cell::new("t");
+            s.draw(&mut cell);
+            cell.shapes.iter().filter(|c| c.0 == layer).count()
+        };
+        let bare = Strip { bare: true, ..pair() };
+        assert_eq!(count(&pair(), CONT) - count(&bare, CONT), 3);
+        assert_eq!(count(&pair(), METAL1) - count(&bare, METAL1), 3);
+        assert_eq!(count(&pair(), GATPOLY), count(&bare, GATPOLY));
     }
 
     #[test]

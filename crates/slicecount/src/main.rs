@@ -11,7 +11,6 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, ExitCode};
 
 use clap::{Parser, Subcommand};
-use geom::Library;
 
 #[derive(Parser)]
 #[command(name = "slicecount", about = "MCML cells for IHP SG13G2: layout, extraction and abstracts")]
@@ -48,11 +47,8 @@ enum Action {
     Rules,
 }
 
-fn library_of(name: &str) -> Result<(Library, Vec<lef::Port>), String> {
-    let design = cells::build(name).ok_or_else(|| {
-        format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", "))
-    })?;
-    Ok((design.library(), design.ports))
+fn design_of(name: &str) -> Result<cells::Design, String> {
+    cells::build(name).ok_or_else(|| format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", ")))
 }
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
@@ -63,7 +59,7 @@ fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
 }
 
 fn cell(name: &str, out: &Path) -> Result<(), String> {
-    let (library, _) = library_of(name)?;
+    let library = design_of(name)?.library();
     let mut bytes = Vec::new();
     library.write_gds(&mut bytes).map_err(|e| e.to_string())?;
     write(&out.join(format!("{name}.gds")), &bytes)?;
@@ -72,9 +68,10 @@ fn cell(name: &str, out: &Path) -> Result<(), String> {
 }
 
 fn abstract_view(name: &str, out: &Path) -> Result<(), String> {
-    let (library, ports) = library_of(name)?;
+    let design = design_of(name)?;
+    let library = design.library();
     let top = library.cell(name).expect("the cell just built");
-    let text = lef::write_lef(top, &library, &ports)?;
+    let text = lef::write_lef(top, &library, &design.ports, design.site)?;
     write(&out.join(format!("{name}.lef")), text.as_bytes())
 }
 
@@ -85,7 +82,7 @@ fn on_path(tool: &str) -> bool {
 }
 
 fn lvs(name: &str, config: &Path) -> Result<(), String> {
-    library_of(name)?;
+    design_of(name)?;
     let schematic = PathBuf::from(format!("cells/{name}.spice"));
     if !schematic.is_file() {
         return Err(format!("no schematic {} for {name}", schematic.display()));
@@ -175,6 +172,7 @@ mod tests {
         (5, "cells", include_str!("cells/mod.rs")),
         (5, "cells", include_str!("cells/bias.rs")),
         (5, "cells", include_str!("cells/buf.rs")),
+        (5, "cells", include_str!("cells/c2c.rs")),
         (5, "cells", include_str!("cells/dff.rs")),
         (5, "cells", include_str!("cells/latch.rs")),
     ];

@@ -7,6 +7,7 @@ use crate::lef::Port;
 
 pub mod bias;
 pub mod buf;
+pub mod c2c;
 pub mod dff;
 pub mod latch;
 
@@ -15,6 +16,8 @@ pub struct Design {
     /// The cells that `cell` places, which its library holds beside it.
     pub placed: Vec<Cell>,
     pub ports: Vec<Port>,
+    /// The row site of a cell that sits in standard-cell rows; blocks have none.
+    pub site: Option<&'static str>,
 }
 
 impl Design {
@@ -41,19 +44,24 @@ pub fn pin_shape(cell: &Cell, port: &str) -> Rect {
         .1
 }
 
-pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1", "cml_latch", "cml_dff"];
+pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1", "cml_latch", "cml_dff", "cml2cmos"];
 
 pub fn build(name: &str) -> Option<Design> {
     match name {
         "cml_bias" => {
             let buffer = buf::layout("cml_buf_x1", &buf::X1);
-            Some(Design { cell: bias::layout(name, &buffer), placed: vec![buffer], ports: bias::ports() })
+            Some(Design { cell: bias::layout(name, &buffer), placed: vec![buffer], ports: bias::ports(), site: None })
         }
-        "cml_buf_x1" => Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports() }),
-        "cml_latch" => Some(Design { cell: latch::layout(name), placed: Vec::new(), ports: latch::ports() }),
+        "cml_buf_x1" => {
+            Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports(), site: None })
+        }
+        "cml_latch" => Some(Design { cell: latch::layout(name), placed: Vec::new(), ports: latch::ports(), site: None }),
         "cml_dff" => {
             let latch = latch::layout("cml_latch");
-            Some(Design { cell: dff::layout(name, &latch), placed: vec![latch], ports: latch::ports() })
+            Some(Design { cell: dff::layout(name, &latch), placed: vec![latch], ports: latch::ports(), site: None })
+        }
+        "cml2cmos" => {
+            Some(Design { cell: c2c::layout(name), placed: Vec::new(), ports: c2c::ports(), site: Some(c2c::SITE) })
         }
         _ => None,
     }
@@ -75,9 +83,14 @@ mod tests {
         (design.cell.flat_shapes(&design.library()), boundary)
     }
 
+    /// The MCML tiles; a row cell's rails and wells reach past its edges as the kit's do.
+    fn blocks() -> Vec<&'static str> {
+        NAMES.iter().copied().filter(|name| build(name).unwrap().site.is_none()).collect()
+    }
+
     #[test]
     fn every_shape_is_on_the_grid_and_inside_the_tile() {
-        for name in NAMES {
+        for name in blocks() {
             let (shapes, boundary) = flat(name);
             for (layer, rect) in &shapes {
                 for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
@@ -90,7 +103,7 @@ mod tests {
 
     #[test]
     fn every_shape_keeps_its_clearance_from_the_edges() {
-        for name in NAMES {
+        for name in blocks() {
             let (shapes, boundary) = flat(name);
             let faults = edge_faults(&shapes, boundary);
             assert!(faults.is_empty(), "{name}:\n{}", faults.join("\n"));
