@@ -1,7 +1,8 @@
 Cells
 =====
 
-Each MCML cell is a LEF block of the slice, with its wells tied inside. Its schematic is
+Each MCML cell is a LEF block of the slice, with its wells tied inside, and the converter
+cml2cmos is a standard-cell row cell. A cell's schematic is
 ``cells/NAME.spice``, its layout is drawn by ``slicecount cell NAME``, and its abstract is
 ``views/lef/NAME.lef``. Every cell is extracted with wire resistance (``parasitics = "rc"``). The
 figures below come from ``signoff run signoff/cml.toml``, which simulates the benches on the
@@ -366,3 +367,79 @@ with this load (tests/test_dff_toggle_hand.py, which compares 1 / (2 t_d) with i
 divide-by-2 run), and the clock pairs of both latches put 9.6 um of gate on each clock input, which
 slows the buffer that drives CLK. Design review row P5 gives the sizings tried and the fixes
 proposed.
+
+cml2cmos
+--------
+
+cml2cmos converts an MCML pair to a full-swing output for the kit's standard cells. The pair
+steers the tail current into a PMOS mirror, whose single-ended output o drives three inverters of
+growing size. Y follows A.
+
+=====  =========  ====================================
+port   direction  function
+=====  =========  ====================================
+A      input      data, MCML
+A_N    input      complement of A
+Y      output     Y = A, full swing
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ====================================
+
+==========  ======================================  ==========================================
+device      size                                    role
+==========  ======================================  ==========================================
+XM1, XM2    0.5/0.13 um, 2 fingers each             input pair on A_N (drain p) and A (drain o)
+XM3         0.5/0.5 um, 2 fingers                   tail, gate on VDD
+XM4, XM5    0.8/0.13 um, 2 fingers each             mirror load, XM4 the diode on p
+XM6, XM7    0.3/0.13 um and 0.5/0.13 um             first inverter, o to x1
+XM8, XM9    0.4/0.13 um and 0.6/0.13 um, 2 fingers  second inverter, x1 to x2
+XM10, XM11  0.5/0.13 um, 4 fingers, and             output inverter, x2 to Y
+            1/0.13 um, 3 fingers
+==========  ======================================  ==========================================
+
+The finger sizes are kept in one table in ``crates/slicecount/src/cells/c2c.rs``, and a test holds
+their totals to the schematic.
+
+The cell sits on the kit's CoreSite and is 22 sites wide, 10.56 um by 3.78 um (39.9 um\ :sup:`2`).
+Its edges are arranged as the kit cells' are, so that it abuts kit cells on either side in any
+flip and shares its rails with the rows above and below. The Metal1 rails are 0.44 um wide and
+centred on the lower (VSS) and upper (VDD) edges. Under each rail a tie Activ 0.30 um high runs the
+full width, a ptap1 under VSS and an ntap1 under VDD, with one contact centred in every site, so
+that a row sharing the rail also shares the contacts. The NWell runs from 1.75 um to 0.39 um above
+the upper edge, and pSD covers the PMOS band from 1.76 to 3.60 um and the ptap1 from -0.18 to
+0.18 um. The NWell reaches 0.24 um and pSD 0.07 um past both sides, where they merge with a
+neighbour's.
+
+Every NMOS Activ ends at 1.26 um, with its gate bar above it. From the left come one tail finger,
+the pair as one strip (s, p, s, o, s), the other tail finger, and the three inverters. The two tail
+fingers are strips of their own at the ends of the pair, and a Metal1 bus at 0.44 to 0.60 um,
+clear of the VSS rail by M1.e, joins the five s columns. Each tail gate rises in poly past the
+mirror to a contact under the VDD rail, so that Metal1 can cross it. The pair's gate contacts sit
+over its two end columns, which leaves p and o free to rise straight to the mirror. The mirror
+(VDD, p, VDD, o, VDD) starts at 2.30 um over the pair, with its gate contact on the p column. The
+o drains meet on a Metal1 bus at 1.93 to 2.09 um that passes over the A pin and drops to the first
+inverter's gate.
+
+In each inverter the NMOS and PMOS gate bars overlap into one poly shape with one contact, over the
+left source column. The PMOS Activ starts at 2.07 um. The drains meet on a Metal1 bus at 1.44 to
+1.70 um, which runs on to the next inverter's gate contact, and the last bus is the Y pin.
+
+The pins are on Metal1, each with a Via1 and its Metal1 endcaps (0.21 by 0.29 um) inside it on a
+Metal2 track. Metal2 tracks run at every multiple of 0.48 um. The cell draws no Metal2, so every
+Metal2 track over it stays free.
+
+=====  ==================================================  ==============
+pin    Metal1 shape (um)                                   Metal2 tracks
+=====  ==================================================  ==============
+A_N    1.645 to 2.025 by 1.44 to 1.75                      1.92
+A      3.685 to 3.98 by 1.44 to 1.75                       3.84
+Y      bus 8.695 to 9.875 by 1.44 to 1.70, with the drain  9.12, 9.60
+       columns at 8.775 and 9.795 from 0.88 to 3.04
+VSS    rail 0 to 10.56 by -0.22 to 0.22
+VDD    rail 0 to 10.56 by 3.56 to 4.00
+=====  ==================================================  ==============
+
+The abstract is CLASS CORE on CoreSite with SYMMETRY X Y, and the rails are pins with SHAPE
+ABUTMENT. Its obstructions hold all other Metal1 but none inside a pin, so that a router reaches
+every pin from Metal2. The kit's standard-cell LEF defines CoreSite, so the library configuration
+lists no technology LEF of its own. The extracted wiring is 6.10 fF.
