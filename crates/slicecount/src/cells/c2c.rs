@@ -33,7 +33,6 @@ pub const INVERTERS: [(Device, Device); 3] = [
 pub const SITE: &str = "CoreSite";
 pub const SITE_WIDTH: i64 = 480;
 pub const HEIGHT: i64 = 3780;
-pub const STEPS: i64 = 22;
 
 /// Rails, ties, NWell and pSD take the kit cells' heights and reach past the side edges as
 /// theirs do, so that they merge with a neighbour's.
@@ -207,11 +206,19 @@ pub fn plan() -> Plan {
     Plan { left_tail, pair, right_tail, load, inverters }
 }
 
+/// Sites the cell spans: the last Activ keeps half of Act.b from the right edge.
+pub fn steps(plan: &Plan) -> i64 {
+    let strips = [&plan.left_tail, &plan.pair, &plan.right_tail, &plan.load];
+    let last = strips.into_iter().chain(plan.inverters.iter().flat_map(|i| [&i.0, &i.1])).map(|s| s.activ().x1).max().unwrap();
+    (last + ACT_B.value / 2 + SITE_WIDTH - 1) / SITE_WIDTH
+}
+
 pub fn layout(name: &str) -> Cell {
-    let width = STEPS * SITE_WIDTH;
+    let plan = plan();
+    let width = steps(&plan) * SITE_WIDTH;
     let mut cell = Cell::new(name);
     frame(&mut cell, width);
-    let Plan { left_tail, pair, right_tail, load, inverters } = plan();
+    let Plan { left_tail, pair, right_tail, load, inverters } = plan;
 
     for strip in [&left_tail, &pair, &right_tail, &load] {
         strip.draw(&mut cell);
@@ -310,13 +317,14 @@ mod tests {
     #[test]
     fn tile_is_a_whole_number_of_sites() {
         let boundary = on(&drawn(), PR_BOUNDARY)[0];
-        assert_eq!(boundary, Rect::new(0, 0, STEPS * SITE_WIDTH, HEIGHT));
+        assert_eq!(boundary, Rect::new(0, 0, 22 * SITE_WIDTH, HEIGHT));
+        assert_eq!(steps(&plan()), 22);
     }
 
     #[test]
     fn rails_and_ties_span_the_width() {
         let cell = drawn();
-        let width = STEPS * SITE_WIDTH;
+        let width = steps(&plan()) * SITE_WIDTH;
         for (y, net) in [(0, "VSS"), (HEIGHT, "VDD")] {
             let rail = Rect::new(0, y - RAIL_HALF, width, y + RAIL_HALF);
             assert!(on(&cell, METAL1_PIN).contains(&rail), "{net}");
@@ -328,7 +336,7 @@ mod tests {
     #[test]
     fn inner_shapes_keep_half_their_spacing_from_the_sides() {
         let cell = drawn();
-        let width = STEPS * SITE_WIDTH;
+        let width = steps(&plan()) * SITE_WIDTH;
         for (layer, half) in [(ACTIV, ACT_B.value / 2), (GATPOLY, GAT_B.value / 2), (METAL1, M1_B.value / 2), (CONT, CNT_B.value / 2)] {
             for r in on(&cell, layer) {
                 if r.x0 == 0 && r.x1 == width {
@@ -352,7 +360,7 @@ mod tests {
     #[test]
     fn signal_pins_take_a_via_from_a_metal2_track() {
         let cell = drawn();
-        let width = STEPS * SITE_WIDTH;
+        let width = steps(&plan()) * SITE_WIDTH;
         for net in ["A", "A_N", "Y"] {
             let shapes: Vec<Rect> = cell
                 .labels
