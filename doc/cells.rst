@@ -398,7 +398,8 @@ XM10, XM11  0.5/0.13 um, 4 fingers, and             output inverter, x2 to Y
 ==========  ======================================  ==========================================
 
 The finger sizes are kept in one table in ``crates/slicecount/src/cells/c2c.rs``, and a test holds
-their totals to the schematic.
+their totals to the schematic. The tile takes the fewest whole sites that hold its devices, so a
+change of size can add a site.
 
 The cell sits on the kit's CoreSite and is 22 sites wide, 10.56 um by 3.78 um (39.9 um\ :sup:`2`).
 Its edges are arranged as the kit cells' are, so that it abuts kit cells on either side in any
@@ -424,8 +425,8 @@ In each inverter the NMOS and PMOS gate bars overlap into one poly shape with on
 left source column. The PMOS Activ starts at 2.07 um. The drains meet on a Metal1 bus at 1.44 to
 1.70 um, which runs on to the next inverter's gate contact, and the last bus is the Y pin.
 
-The pins are on Metal1, each with a Via1 and its Metal1 endcaps (0.21 by 0.29 um) inside it on a
-Metal2 track. Metal2 tracks run at every multiple of 0.48 um. The cell draws no Metal2, so every
+The pins are on Metal1, and each holds a Via1 with its Metal1 enclosure (0.21 by 0.29 um) centred
+on a Metal2 track. Metal2 tracks run at every multiple of 0.48 um. The cell draws no Metal2, so every
 Metal2 track over it stays free.
 
 =====  ==================================================  ==============
