@@ -1,8 +1,8 @@
 Cells
 =====
 
-Each MCML cell is a LEF block of the slice, with its wells tied inside, and the converter
-cml2cmos is a standard-cell row cell. A cell's schematic is
+Each MCML cell is a LEF block of the slice, with its wells tied inside, and cml2cmos is a row cell
+on the kit's CoreSite. A cell's schematic is
 ``cells/NAME.spice``, its layout is drawn by ``slicecount cell NAME``, and its abstract is
 ``views/lef/NAME.lef``. Every cell is extracted with wire resistance (``parasitics = "rc"``). The
 figures below come from ``signoff run signoff/cml.toml``, which simulates the benches on the
