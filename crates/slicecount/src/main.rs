@@ -1,7 +1,10 @@
 mod cells;
+mod char;
 mod devices;
+mod json;
 mod layers;
 mod lef;
+mod liberty;
 mod rails;
 mod route;
 mod rules;
@@ -12,6 +15,8 @@ use std::process::{Command, ExitCode};
 
 use clap::{Parser, Subcommand};
 use geom::Library;
+
+const LIMITS: &str = "signoff/cml.limits.toml";
 
 #[derive(Parser)]
 #[command(name = "slicecount", about = "MCML cells for IHP SG13G2: layout, extraction and abstracts")]
@@ -34,11 +39,25 @@ enum Action {
         #[arg(long, default_value = "signoff/cml.toml")]
         config: PathBuf,
     },
-    /// Write the LEF abstract of a cell into build/lef
+    /// Write the LEF abstract of a cell into build/lef, and where it has char results, its
+    /// Liberty into build/lib and its Verilog with specify into build/verilog
     Abstract {
         name: String,
         #[arg(long, default_value = "build/lef")]
         out: PathBuf,
+        #[arg(long, default_value = "build/lib")]
+        lib_out: PathBuf,
+        #[arg(long, default_value = "build/verilog")]
+        verilog_out: PathBuf,
+    },
+    /// Characterise a cell on its extracted netlist, writing build/char/NAME/CORNER.json
+    Char {
+        name: String,
+        #[arg(long = "corner", required = true)]
+        corners: Vec<String>,
+        /// ngspice runs at once (default: one per core)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Sum the tail currents on every segment of a rail description and fail past the limit
     Rails { description: PathBuf },
@@ -71,11 +90,49 @@ fn cell(name: &str, out: &Path) -> Result<(), String> {
     write(&out.join(format!("{name}.manifest.json")), lef::manifest(top, &library).as_bytes())
 }
 
-fn abstract_view(name: &str, out: &Path) -> Result<(), String> {
+fn abstract_view(name: &str, out: &Path, lib_out: &Path, verilog_out: &Path) -> Result<(), String> {
     let (library, ports) = library_of(name)?;
     let top = library.cell(name).expect("the cell just built");
     let text = lef::write_lef(top, &library, &ports)?;
-    write(&out.join(format!("{name}.lef")), text.as_bytes())
+    write(&out.join(format!("{name}.lef")), text.as_bytes())?;
+    let size = lef::boundary(&top.shapes)?;
+    let area_um2 = size.width() as f64 * size.height() as f64 * 1e-6;
+    timing_views(name, area_um2, lib_out, verilog_out)
+}
+
+/// Liberty for every locked corner and Verilog with specify, where the cell has char results.
+fn timing_views(name: &str, area_um2: f64, lib_out: &Path, verilog_out: &Path) -> Result<(), String> {
+    let limits = Path::new(LIMITS);
+    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let results: Vec<PathBuf> = corners.iter().map(|c| PathBuf::from(format!("build/char/{name}/{}.json", c.name))).collect();
+    let found = results.iter().filter(|p| p.is_file()).count();
+    if found == 0 {
+        return Ok(());
+    }
+    if found < results.len() {
+        let missing: Vec<String> = results.iter().filter(|p| !p.is_file()).map(|p| p.display().to_string()).collect();
+        return Err(format!("{name} has char results for some corners only; missing {}", missing.join(", ")));
+    }
+
+    let mut read = Vec::new();
+    for (corner, path) in corners.iter().zip(&results) {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+        let c = liberty::read(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+        if c.cell != name || c.corner != corner.name || c.vdd != corner.vdd || c.temp != corner.temp {
+            return Err(format!("{}: results of {} at {} ({} V, {} C), not of {name} at {}", path.display(), c.cell, c.corner, c.vdd, c.temp, corner.name));
+        }
+        let lib = lib_out.join(format!("{}.lib", liberty::library_name(&c)));
+        write(&lib, liberty::write_liberty(&c, area_um2, &path.display().to_string()).as_bytes())?;
+        read.push(c);
+    }
+
+    let typical = corners.iter().position(|c| c.process == "tt").ok_or("no typical (tt) corner for the specify delays")?;
+    let slow = corners.iter().position(|c| c.process == "ss").ok_or("no slow (ss) corner for the specify delays")?;
+    let model_path = format!("cells/{name}.v");
+    let model = std::fs::read_to_string(&model_path).map_err(|e| format!("{model_path}: {e}"))?;
+    let verilog = liberty::write_verilog(&model, &model_path, &read[typical], &read[slow])?;
+    write(&verilog_out.join(format!("{name}.v")), verilog.as_bytes())
 }
 
 fn on_path(tool: &str) -> bool {
@@ -115,6 +172,37 @@ fn lvs(name: &str, config: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
+    let cell = char::cell(name)?;
+    let limits = Path::new(LIMITS);
+    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let netlist = PathBuf::from(format!("build/extracted/{name}.spice"));
+    if !netlist.is_file() {
+        return Err(format!("no extracted netlist {}; `slicecount lvs {name}` writes it", netlist.display()));
+    }
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
+    if !on_path("ngspice") {
+        return Err("ngspice is not on PATH".into());
+    }
+    let threads = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+
+    for wanted in wanted {
+        let corner = corners.iter().find(|c| &c.name == wanted).ok_or_else(|| {
+            let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+            format!("no corner '{wanted}' in {}; it has {}", limits.display(), names.join(", "))
+        })?;
+        let folder = PathBuf::from(format!("build/char/{name}/{wanted}"));
+        let json = PathBuf::from(format!("build/char/{name}/{wanted}.json"));
+        let _ = std::fs::remove_file(&json);
+        let started = std::time::Instant::now();
+        let results = char::characterise(cell, corner, &netlist, &folder, &pdk_root, threads)?;
+        char::write_results(&results, cell, &json)?;
+        println!("{name} at {wanted}: {} in {:.1} s, {threads} runs at once", json.display(), started.elapsed().as_secs_f64());
+    }
+    Ok(())
+}
+
 fn rail_check(path: &Path) -> Result<(), String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let rail = rails::parse(&text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -139,7 +227,8 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Action::Cell { name, out } => cell(name, out),
         Action::Lvs { name, config } => lvs(name, config),
-        Action::Abstract { name, out } => abstract_view(name, out),
+        Action::Abstract { name, out, lib_out, verilog_out } => abstract_view(name, out, lib_out, verilog_out),
+        Action::Char { name, corners, jobs } => characterise(name, corners, *jobs),
         Action::Rails { description } => rail_check(description),
         Action::Rules => {
             for rule in rules::TABLE {
@@ -172,6 +261,9 @@ mod tests {
         (3, "route", include_str!("route.rs")),
         (4, "lef", include_str!("lef.rs")),
         (4, "rails", include_str!("rails.rs")),
+        (0, "json", include_str!("json.rs")),
+        (1, "char", include_str!("char.rs")),
+        (2, "liberty", include_str!("liberty.rs")),
         (5, "cells", include_str!("cells/mod.rs")),
         (5, "cells", include_str!("cells/bias.rs")),
         (5, "cells", include_str!("cells/buf.rs")),
