@@ -8,12 +8,18 @@ timed = $(if $(STAGE),$(STAGE) $(1))
 PYTHON := $(VENV)/bin/python
 SETUP := build/setup.ok
 
+# cells with Liberty, characterised at both signed-off corners
+TIMED := cml2cmos
+CORNERS := typ slow
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/lib/$(cell)_%.lib))
+VERILOG := $(TIMED:%=build/verilog/%.v)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all setup cells lvs abstracts views check test cargo-test pytest signoff clean
+.PHONY: all setup cells lvs char abstracts views check test cargo-test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lvs abstracts
@@ -30,8 +36,9 @@ $(SLICECOUNT): $(SOURCES) | $(SETUP)
 	touch $@
 
 cells: $(GDS)
-abstracts: $(LEF)
+abstracts: $(LEF) $(LIB) $(VERILOG)
 lvs: $(EXTRACTED)
+char: $(TIMED:%=build/char/%/typ.json)
 
 build/gds/%.gds: $(SLICECOUNT)
 	$(SLICECOUNT) cell $*
@@ -42,10 +49,19 @@ build/lef/%.lef: $(SLICECOUNT)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	$(call timed,lvs-$*) $(SLICECOUNT) lvs $* --config $(CONFIG)
 
+# one run writes both corners
+build/char/%/typ.json build/char/%/slow.json: build/extracted/%.spice char/%/edges.sp char/%/pins.sp $(SLICECOUNT)
+	$(call timed,char-$*) $(SLICECOUNT) char $* $(CORNERS:%=--corner %)
+
+build/lib/%_typ.lib build/lib/%_slow.lib build/verilog/%.v: build/char/%/typ.json build/char/%/slow.json cells/%.v $(SLICECOUNT)
+	$(SLICECOUNT) abstract $*
+
 # copies the abstracts just built over the committed ones, for a commit
 views: abstracts
-	mkdir -p views/lef
+	mkdir -p views/lef views/lib views/verilog
 	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
 
 $(VENV)/ok: tests/requirements.txt | $(SETUP)
 	python3 -m venv $(VENV)

@@ -6,12 +6,12 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 
 | command | action |
 |---|---|
-| `make` | draws every cell, extracts it through `signoff extract` and writes its LEF abstract |
+| `make` | draws every cell, extracts it through `signoff extract`, characterises cml2cmos and writes the abstracts |
 | `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
 
 Both commands install what they use on a fresh machine: the first run of either calls `.ci/install`, which installs the Debian packages (make, patch, time, git, python3-venv) and stops if a tool below is missing, and `make check` builds the Python venv in build/venv.
 
-After a layout change, `make views` copies the new abstracts over views/, and signoff's rebuilt check compares the committed views with every build.
+After a layout or schematic change, `make views` copies the new LEF, Liberty and Verilog over views/, and signoff's rebuilt check compares the committed views with every build.
 
 ## Calling slicecount
 
@@ -21,7 +21,8 @@ After a layout change, `make views` copies the new abstracts over views/, and si
 |---|---|
 | `slicecount cell NAME` | writes build/gds/NAME.gds and its polygon manifest |
 | `slicecount lvs NAME` | draws the cell and runs `signoff extract`, which writes build/extracted/NAME.spice |
-| `slicecount abstract NAME` | writes the LEF abstract build/lef/NAME.lef |
+| `slicecount char NAME --corner typ --corner slow` | runs the decks of char/NAME on build/extracted/NAME.spice, one ngspice run per deck and one per core at a time, and writes build/char/NAME/CORNER.json |
+| `slicecount abstract NAME` | writes the LEF abstract build/lef/NAME.lef, and for a characterised cell its Liberty build/lib/NAME_CORNER.lib and its Verilog with specify build/verilog/NAME.v |
 | `slicecount rails FILE` | sums the tail currents on every segment of a rail description and fails past the limit |
 | `slicecount list` | lists the cells it can draw |
 | `slicecount rules` | prints the rule table the generators draw from |
