@@ -670,6 +670,24 @@ mod tests {
         assert!(LOADS_PF[0] < fanout_pf && fanout_pf < LOADS_PF[LOADS_PF.len() - 1]);
     }
 
+    #[test]
+    fn a_failed_run_is_named() {
+        let folder = std::env::temp_dir().join(format!("slicecount-char-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let spiceinit = folder.join("spiceinit");
+        std::fs::write(&spiceinit, "").unwrap();
+        let deck = |body: &str| format!("runner test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n");
+        let jobs = [
+            Job { name: "good".into(), point: Point::Pins, deck: deck("let x = v(a)\necho \"result x = $&x\""), window: 0.0 },
+            Job { name: "broken".into(), point: Point::Pins, deck: "runner test\nv1 a 0 1\nr1 a\n.end\n".into(), window: 0.0 },
+        ];
+        let outputs = run(&jobs[..1], &folder, &spiceinit, 2).unwrap();
+        assert_eq!(figures(&outputs[0], &["x"]).unwrap()["x"], 1.0);
+        let error = run(&jobs, &folder, &spiceinit, 2).unwrap_err();
+        assert!(error.contains("broken/deck.sp: ngspice exited") && !error.contains("good"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     const ALL: [&str; 16] = [
         "rise_input", "rise_output", "rise_lower", "rise_upper", "rise_final", "rise_charge", "rise_current_before", "rise_current_after",
         "fall_input", "fall_output", "fall_upper", "fall_lower", "fall_final", "fall_charge", "fall_current_before", "fall_current_after",
