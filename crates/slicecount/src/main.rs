@@ -14,7 +14,6 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, ExitCode};
 
 use clap::{Parser, Subcommand};
-use geom::Library;
 
 const LIMITS: &str = "signoff/cml.limits.toml";
 
@@ -67,11 +66,8 @@ enum Action {
     Rules,
 }
 
-fn library_of(name: &str) -> Result<(Library, Vec<lef::Port>), String> {
-    let design = cells::build(name).ok_or_else(|| {
-        format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", "))
-    })?;
-    Ok((design.library(), design.ports))
+fn design_of(name: &str) -> Result<cells::Design, String> {
+    cells::build(name).ok_or_else(|| format!("unknown cell '{name}'; the cells are: {}", cells::NAMES.join(", ")))
 }
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
@@ -82,7 +78,7 @@ fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
 }
 
 fn cell(name: &str, out: &Path) -> Result<(), String> {
-    let (library, _) = library_of(name)?;
+    let library = design_of(name)?.library();
     let mut bytes = Vec::new();
     library.write_gds(&mut bytes).map_err(|e| e.to_string())?;
     write(&out.join(format!("{name}.gds")), &bytes)?;
@@ -91,9 +87,10 @@ fn cell(name: &str, out: &Path) -> Result<(), String> {
 }
 
 fn abstract_view(name: &str, out: &Path, lib_out: &Path, verilog_out: &Path) -> Result<(), String> {
-    let (library, ports) = library_of(name)?;
+    let design = design_of(name)?;
+    let library = design.library();
     let top = library.cell(name).expect("the cell just built");
-    let text = lef::write_lef(top, &library, &ports)?;
+    let text = lef::write_lef(top, &library, &design.ports, design.site)?;
     write(&out.join(format!("{name}.lef")), text.as_bytes())?;
     let size = lef::boundary(&top.shapes)?;
     let area_um2 = size.width() as f64 * size.height() as f64 * 1e-6;
@@ -142,7 +139,7 @@ fn on_path(tool: &str) -> bool {
 }
 
 fn lvs(name: &str, config: &Path) -> Result<(), String> {
-    library_of(name)?;
+    design_of(name)?;
     let schematic = PathBuf::from(format!("cells/{name}.spice"));
     if !schematic.is_file() {
         return Err(format!("no schematic {} for {name}", schematic.display()));
@@ -267,6 +264,7 @@ mod tests {
         (5, "cells", include_str!("cells/mod.rs")),
         (5, "cells", include_str!("cells/bias.rs")),
         (5, "cells", include_str!("cells/buf.rs")),
+        (5, "cells", include_str!("cells/c2c.rs")),
         (5, "cells", include_str!("cells/dff.rs")),
         (5, "cells", include_str!("cells/latch.rs")),
     ];
