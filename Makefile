@@ -11,10 +11,13 @@ SETUP := build/setup.ok
 # cells with Liberty, characterised at both signed-off corners
 TIMED := cml2cmos
 CORNERS := typ slow
+# ngspice runs at once in char (default: one per core)
+CHAR_JOBS :=
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHAR := $(foreach cell,$(TIMED),$(CORNERS:%=build/char/$(cell)/%.json))
 LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/lib/$(cell)_%.lib))
 VERILOG := $(TIMED:%=build/verilog/%.v)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
@@ -38,7 +41,7 @@ $(SLICECOUNT): $(SOURCES) | $(SETUP)
 cells: $(GDS)
 abstracts: $(LEF) $(LIB) $(VERILOG)
 lvs: $(EXTRACTED)
-char: $(TIMED:%=build/char/%/typ.json)
+char: $(CHAR)
 
 build/gds/%.gds: $(SLICECOUNT)
 	$(SLICECOUNT) cell $*
@@ -51,7 +54,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 
 # one run writes both corners
 build/char/%/typ.json build/char/%/slow.json: build/extracted/%.spice char/%/edges.sp char/%/pins.sp $(SLICECOUNT)
-	$(call timed,char-$*) $(SLICECOUNT) char $* $(CORNERS:%=--corner %)
+	$(call timed,char-$*) $(SLICECOUNT) char $* $(CORNERS:%=--corner %) $(if $(CHAR_JOBS),--jobs $(CHAR_JOBS))
 
 build/lib/%_typ.lib build/lib/%_slow.lib build/verilog/%.v: build/char/%/typ.json build/char/%/slow.json cells/%.v $(SLICECOUNT)
 	$(SLICECOUNT) abstract $*
