@@ -92,8 +92,35 @@ as well:
 
 - every delay and transition is positive and ends inside the run;
 - the output ends within 10% of VDD of its rail, on both edges and in both static states;
-- each static power lies between 0 and 1 mW, and each input capacitance between 0 and 0.1 pF;
-- each internal energy lies between 0 and the energy that the supply delivered.
+- each static power, before and after every edge and in both states, lies above 0 and at most
+  1 mW, and each input capacitance above 0 and at most 0.1 pF;
+- no internal energy is negative.
+
+Results
+-------
+
+The figures of cml2cmos below are the Liberty entries at 0.04 ns and 0.012 pF, from the extracted
+netlist (rc) of the layout that is 22 sites wide. The energies are per edge.
+
+==========================  ==========  ==========
+figure                      typ         slow
+==========================  ==========  ==========
+cell_rise                   176.9 ps    286.4 ps
+cell_fall                   167.4 ps    269.9 ps
+rise_transition             30.9 ps     48.3 ps
+fall_transition             28.2 ps     45.4 ps
+rise_power                  14.6 fJ     11.5 fJ
+fall_power                  17.0 fJ     13.4 fJ
+capacitance of A            4.30 fF     4.21 fF
+capacitance of A_N          1.89 fF     1.78 fF
+static power, A low         139.8 uW    62.6 uW
+static power, A high        101.9 uW    44.0 uW
+==========================  ==========  ==========
+
+A loads its driver more than twice as much as A_N, because A drives the pair device on the
+mirror's output node, whose swing adds Miller charge, while A_N drives the one on the mirror's
+diode. At the grid points that signoff's arcs check simulated, one for each edge at each corner,
+its delays and slews lay within 0.1 ps of the tables, and its energies within 0.02 fJ.
 
 Views
 -----

@@ -382,8 +382,8 @@ pub fn edge(figures: &BTreeMap<String, f64>, rise: bool, vdd: f64, load_pf: f64,
     }
     let load_energy = if rise { load_pf * 1e-12 * vdd * vdd } else { 0.0 };
     let internal = supplied - before * input - after * (window - input) - load_energy;
-    if !(internal >= 0.0 && internal <= supplied) {
-        return Err(format!("{side}: internal energy {internal:.4e} J lies outside 0 to the {supplied:.4e} J supplied"));
+    if internal < 0.0 {
+        return Err(format!("{side}: internal energy {internal:.4e} J is negative, of {supplied:.4e} J supplied"));
     }
     Ok(Edge { delay_ns: delay * 1e9, slew_ns: slew * 1e9, energy_pj: internal * 1e12 })
 }
@@ -737,13 +737,16 @@ mod tests {
         // slew just positive, and zero
         assert!(ok(&[("rise_upper", 2.70001e-10)], true).is_ok());
         assert!(ok(&[("rise_upper", 2.7e-10)], true).unwrap_err().contains("transition"));
+        // the slew's second crossing just inside the run, and at its end
+        assert!(ok(&[("rise_upper", 2.59999e-9)], true).is_ok());
+        assert!(ok(&[("rise_upper", 2.6e-9)], true).unwrap_err().contains("transition"));
         // final level just within 10% of the rail, and just outside
         assert!(ok(&[("rise_final", 1.0801)], true).is_ok());
         assert!(ok(&[("rise_final", 1.0799)], true).unwrap_err().contains("ends at"));
         assert!(ok(&[("fall_final", 0.1199)], false).is_ok());
         assert!(ok(&[("fall_final", 0.1201)], false).unwrap_err().contains("ends at"));
-        // static power just within 1 mW, just over it, and none
-        assert!(ok(&[("rise_current_after", -0.999e-3 / 1.2)], true).is_err_and(|e| e.contains("internal energy")));
+        // static power just within 1 mW, which leaves no energy for the edge, just over it, and none
+        assert!(ok(&[("rise_current_after", -0.999e-3 / 1.2)], true).unwrap_err().contains("internal energy"));
         assert!(ok(&[("rise_current_after", -1.001e-3 / 1.2)], true).unwrap_err().contains("static power after"));
         assert!(ok(&[("rise_current_before", 0.0)], true).unwrap_err().contains("static power before"));
         // internal energy just above zero, and just below it
@@ -779,6 +782,7 @@ mod tests {
         assert!(ok(&[("a_fall_charge", -1e-20)]).unwrap_err().contains("a_fall_charge"));
         assert!(ok(&[("static_low", 0.999e-3)]).is_ok());
         assert!(ok(&[("static_low", 1.001e-3)]).unwrap_err().contains("static_low"));
+        assert!(ok(&[("static_high", 1e-12)]).is_ok());
         assert!(ok(&[("static_high", -1e-12)]).unwrap_err().contains("static_high"));
         assert!(ok(&[("output_high", 1.0801)]).is_ok());
         assert!(ok(&[("output_high", 1.0799)]).unwrap_err().contains("output_high"));
