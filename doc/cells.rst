@@ -397,6 +397,29 @@ XM10, XM11  0.5/0.13 um, 4 fingers, and             output inverter, x2 to Y
             1/0.13 um, 3 fingers
 ==========  ======================================  ==========================================
 
+The inputs sit between VDD - VDD/4 and VDD, far above the threshold of a CMOS gate, so they
+first meet an NMOS pair. Its PMOS mirror turns the pair's current into one output, o, which
+rises to near VDD when A is 0 and falls close to the pair's common-source node s when A is 1. The
+tail XM3 has its gate on VDD and runs in triode, so it needs no bias pin, and s sits low enough to
+let o reach well under the first inverter's threshold. Each inverter is about 2.5 times the one
+before it, and the last drives the four sg13g2_inv_1 inputs of the locked rows. Because the tail
+is set by VDD and not by cml_bias, the converter's current follows process, temperature and supply
+(design review row C1).
+
+=================================  ==========  ==========
+DC level, extracted (V)            typ         slow
+=================================  ==========  ==========
+s, A = 1                           0.161       0.139
+o, A = 1                           0.211       0.177
+o, A = 0                           1.128       1.027
+=================================  ==========  ==========
+
+The levels come from an operating point of ``build/extracted/cml2cmos.spice`` with ideal MCML
+inputs. A symmetrical amplifier, whose NMOS mirror would carry o all the way to VSS, was also
+probed in schematic runs. Its second mirror adds a pole, and none of the fifteen sizings tried
+reached 10% and 90% of VDD at 2 GHz at the slow corner. The same schematic runs gave the
+five-device amplifier with three inverters 2.7 GHz.
+
 The finger sizes are kept in one table in ``crates/slicecount/src/cells/c2c.rs``, and a test holds
 their totals to the schematic. The tile takes the fewest whole sites that hold its devices, so a
 change of size can add a site.
