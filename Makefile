@@ -13,10 +13,10 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all setup cells lvs abstracts views check test cargo-test pytest signoff clean
+.PHONY: all setup cells lvs abstracts routed views check test cargo-test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: cells lvs abstracts
+all: cells lvs abstracts routed
 
 # apt packages and a check of the tools, once per build folder
 setup: $(SETUP)
@@ -41,6 +41,30 @@ build/lef/%.lef: $(SLICECOUNT)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	$(call timed,lvs-$*) $(SLICECOUNT) lvs $* --config $(CONFIG)
+
+# placed and routed block, from the converter's views
+FLOW_DESIGN := flow/c2c_block
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/c2c_block/base
+FLOW_CORES := 4
+C2C_LEF := views/lef/cml2cmos.lef
+C2C_LIB := views/lib/cml2cmos_typ.lib
+C2C_GDS := build/gds/cml2cmos.gds
+
+routed: $(FLOW_RESULTS)/6_final.gds
+
+# every run starts from an empty work folder, because the flow's own make
+# does not see a changed configuration
+$(FLOW_RESULTS)/6_final.gds: $(wildcard $(FLOW_DESIGN)/*) $(C2C_LEF) $(C2C_LIB) $(C2C_GDS)
+	test -n "$(FLOW_HOME)"
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	$(call timed,routed) /usr/bin/time -o $(FLOW_WORK)/time.txt -f 'flow: %e s wall, %U s user, %S s system' \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(FLOW_DESIGN)/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  NUM_CORES=$(FLOW_CORES) C2C_LEF=$(abspath $(C2C_LEF)) C2C_LIB=$(abspath $(C2C_LIB)) C2C_GDS=$(abspath $(C2C_GDS)) \
+	  > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	cat $(FLOW_WORK)/time.txt
+	test -f $(FLOW_RESULTS)/6_final.odb
 
 # copies the abstracts just built over the committed ones, for a commit
 views: abstracts
