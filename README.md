@@ -6,7 +6,8 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 
 | command | action |
 |---|---|
-| `make` | draws every cell, extracts it through `signoff extract` and writes its LEF abstract |
+| `make` | draws every cell, extracts it through `signoff extract`, writes its LEF abstract and places and routes the block c2c_block |
+| `make routed` | places and routes c2c_block alone, in build/flow |
 | `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
 
 Both commands install what they use on a fresh machine: the first run of either calls `.ci/install`, which installs the Debian packages (make, patch, time, git, python3-venv) and stops if a tool below is missing, and `make check` builds the Python venv in build/venv.
@@ -36,6 +37,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run
 - Magic and netgen
 - KLayout
 - the IHP SG13G2 kit under `$PDK_ROOT`
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with its ihp-sg13g2 platform, OpenROAD and Yosys
 - `signoff`, the project's sign-off command
 
 ## LVS
