@@ -2,8 +2,8 @@ slicecount
 ==========
 
 slicecount is an MCML cell library for IHP SG13G2 and a decade counter, div10, tiled from its
-cells. This manual gives the slice template, the cells, the headroom of the latch stack and the
-review of the design.
+cells. This manual gives the slice template, the cells, the headroom of the latch stack, the routed
+block and the review of the design.
 
 .. toctree::
    :maxdepth: 1
@@ -11,4 +11,5 @@ review of the design.
    slice
    cells
    headroom
+   routed
    design_review
