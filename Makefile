@@ -8,12 +8,21 @@ timed = $(if $(STAGE),$(STAGE) $(1))
 PYTHON := $(VENV)/bin/python
 SETUP := build/setup.ok
 
+# cells with Liberty, characterised at both signed-off corners
+TIMED := cml2cmos
+CORNERS := typ slow
+# ngspice runs at once in char (default: one per core)
+CHAR_JOBS :=
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHAR := $(foreach cell,$(TIMED),$(CORNERS:%=build/char/$(cell)/%.json))
+LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/lib/$(cell)_%.lib))
+VERILOG := $(TIMED:%=build/verilog/%.v)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all setup cells lvs abstracts routed views check test cargo-test pytest signoff clean
+.PHONY: all setup cells lvs char abstracts routed views check test cargo-test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: cells lvs abstracts routed
@@ -30,8 +39,9 @@ $(SLICECOUNT): $(SOURCES) | $(SETUP)
 	touch $@
 
 cells: $(GDS)
-abstracts: $(LEF)
+abstracts: $(LEF) $(LIB) $(VERILOG)
 lvs: $(EXTRACTED)
+char: $(CHAR)
 
 build/gds/%.gds: $(SLICECOUNT)
 	$(SLICECOUNT) cell $*
@@ -41,6 +51,13 @@ build/lef/%.lef: $(SLICECOUNT)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 	$(call timed,lvs-$*) $(SLICECOUNT) lvs $* --config $(CONFIG)
+
+# one run writes both corners
+build/char/%/typ.json build/char/%/slow.json: build/extracted/%.spice char/%/edges.sp char/%/pins.sp $(SLICECOUNT)
+	$(call timed,char-$*) $(SLICECOUNT) char $* $(CORNERS:%=--corner %) $(if $(CHAR_JOBS),--jobs $(CHAR_JOBS))
+
+build/lib/%_typ.lib build/lib/%_slow.lib build/verilog/%.v: build/char/%/typ.json build/char/%/slow.json cells/%.v $(SLICECOUNT)
+	$(SLICECOUNT) abstract $*
 
 # placed and routed block, from the converter's views
 FLOW_DESIGN := flow/c2c_block
@@ -68,8 +85,10 @@ $(FLOW_RESULTS)/6_final.gds: $(wildcard $(FLOW_DESIGN)/*) $(C2C_LEF) $(C2C_LIB) 
 
 # copies the abstracts just built over the committed ones, for a commit
 views: abstracts
-	mkdir -p views/lef
+	mkdir -p views/lef views/lib views/verilog
 	cp $(LEF) views/lef/
+	cp $(LIB) views/lib/
+	cp $(VERILOG) views/verilog/
 
 $(VENV)/ok: tests/requirements.txt | $(SETUP)
 	python3 -m venv $(VENV)
