@@ -165,9 +165,14 @@ pub fn write_liberty(c: &Characterised, area_um2: f64, source: &str) -> String {
     writeln!(o, "  nom_process : 1;\n  nom_temperature : {};\n  nom_voltage : {};", number(c.temp), number(c.vdd)).unwrap();
     writeln!(o, "  operating_conditions ({name}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", number(c.temp), number(c.vdd)).unwrap();
     writeln!(o, "  default_operating_conditions : {name};").unwrap();
-    for (group, template) in [("lu_table_template", &delay), ("power_lut_template", &energy)] {
+    // power templates name the slew axis input_transition_time, and OpenSTA's power
+    // analysis stops on any other name
+    for (group, template, slew) in [
+        ("lu_table_template", &delay, "input_net_transition"),
+        ("power_lut_template", &energy, "input_transition_time"),
+    ] {
         writeln!(o, "  {group} ({template}) {{").unwrap();
-        writeln!(o, "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;").unwrap();
+        writeln!(o, "    variable_1 : {slew};\n    variable_2 : total_output_net_capacitance;").unwrap();
         writeln!(o, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", list(&c.slews_ns), list(&c.loads_pf)).unwrap();
     }
 
@@ -296,6 +301,17 @@ mod tests {
         assert!(text.contains("when : \"A&!A_N\";\n      value : 102729000;"));
         assert!(text.contains("cell_leakage_power : 121844500;"));
         assert_eq!(text.matches('{').count(), text.matches('}').count());
+    }
+
+    #[test]
+    fn templates_name_their_own_slew_axis() {
+        let c = read(&case("char_typ.json")).unwrap();
+        let text = write_liberty(&c, 7.5, "tests/cases/char_typ.json");
+        let delay = text.find("lu_table_template (").unwrap();
+        let energy = text.find("power_lut_template (").unwrap();
+        assert!(text[delay..energy].contains("variable_1 : input_net_transition;"));
+        assert!(text[energy..].contains("variable_1 : input_transition_time;"));
+        assert!(!text[energy..].contains("input_net_transition"));
     }
 
     #[test]
