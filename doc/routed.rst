@@ -20,6 +20,8 @@ Q0 to Q3             output     CMOS   pair k registered on the rising edge of C
 ===================  =========  =====  ==================================================
 
 The constraints give a 2.0 ns clock on CLK, with input and output delays of 20% of the period.
+With the converter's typ Liberty the routed block meets them with 1.20 ns of setup slack and no
+hold violation, as the flow's own timing reports.
 
 Cells
 -----
@@ -91,7 +93,7 @@ flow's log is ``build/flow/flow.log``. The results are
 - ``build/flow/results/ihp-sg13g2/c2c_block/base/6_final.odb``
 - ``build/flow/results/ihp-sg13g2/c2c_block/base/6_final.gds``
 
-and the routed check reads both. A run takes about 95 s of wall time and 130 s of CPU time.
+and the routed check reads both. A run takes about 90 s of wall time and 130 s of CPU time.
 The flow's own DRC and LVS targets are not used. The check is run alone with::
 
    signoff run signoff/cml.toml --only routed
