@@ -12,16 +12,16 @@ Ports
 ===================  =========  =====  ==================================================
 port                 direction  level  function
 ===================  =========  =====  ==================================================
-A0 to A3             input      MCML   true side of pair k, converted by ``converterk``
-A0_N to A3_N         input      MCML   complement side of pair k
+Ak                   input      MCML   true side of pair k, into ``converterk``
+Ak_N                 input      MCML   complement side of pair k
 CLK                  input      CMOS   clock of the four flip-flops
 RESET_N              input      CMOS   asynchronous clear of the flip-flops, active low
-Q0 to Q3             output     CMOS   pair k registered on the rising edge of CLK
+Qk                   output     CMOS   pair k, registered on the rising edge of CLK by ``registerk``
 ===================  =========  =====  ==================================================
 
-The constraints give a 2.0 ns clock on CLK, with input and output delays of 20% of the period.
+The index k runs from 0 to 3. The constraints give a 2.0 ns clock on CLK, with input and output delays of 20% of the period.
 With the converter's typ Liberty the routed block meets them with 1.20 ns of setup slack and no
-hold violation, as the flow's own timing reports.
+hold violation, by the flow's own timing report.
 
 Cells
 -----
