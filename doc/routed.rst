@@ -19,9 +19,9 @@ RESET_N              input      CMOS   asynchronous clear of the flip-flops, act
 Qk                   output     CMOS   pair k, registered on the rising edge of CLK by ``registerk``
 ===================  =========  =====  ==================================================
 
-The index k runs from 0 to 3. The constraints give a 2.0 ns clock on CLK, with input and output delays of 20% of the period.
-With the converter's typ Liberty the routed block meets them with 1.20 ns of setup slack and no
-hold violation, by the flow's own timing report.
+The index k runs from 0 to 3. The constraints give a 2.0 ns clock on CLK, with input and
+output delays of 20% of the period. With the converter's typ Liberty the routed block meets them
+with 1.20 ns of setup slack and no hold violation, by the flow's own timing report.
 
 Cells
 -----
