@@ -3,7 +3,7 @@ slicecount
 
 slicecount is an MCML cell library for IHP SG13G2 and a decade counter, div10, tiled from its
 cells. This manual gives the slice template, the cells, their characterisation, the headroom of the
-latch stack and the review of the design.
+latch stack, the routed block and the review of the design.
 
 .. toctree::
    :maxdepth: 1
@@ -12,4 +12,5 @@ latch stack and the review of the design.
    cells
    characterisation
    headroom
+   routed
    design_review
