@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7, and C1 to C4 for cml2cmos and its routed block). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,26 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - high
      - The hold pair is 4.8 um a side, as wide as the sample pair.
      - Rows latch_swing and dff_swing, which take the held state with D opposite Q.
+   * - C1
+     - The tail of cml2cmos has its gate on VDD instead of VRFN, so its current follows process, temperature and supply. Toggling at 1 GHz into four sg13g2_inv_1 it draws 141.9 uA at typ and 84.0 uA at slow, and its static power is 101.9 uW with A at 1 and 139.8 uW with A at 0 at typ, because the tail runs in triode and its current follows the pair's common-source node.
+     - low
+     - None. The plan prefers a converter with no bias pin, so that a routed block carries no bias net through the flow. The current is stated and the static power is in the Liberty of each corner.
+     - Row c2c_supply_current (stated), and the arcs check, which compares the Liberty's leakage in each state with ngspice.
+   * - C2
+     - The mismatch of cml2cmos, of the cml_buf_x1 that drives it and of cml_bias moves the duty cycle at 1 GHz. Over the 30 fixed seeds at slow it spreads from 45.0 to 52.9% (standard deviation 1.7%) on the extracted netlist. In schematic runs over the same seeds a first inverter twice as wide moved the mean from 47.8 to 50.1% but left the standard deviation at 2.3% (2.5% before), so most of the spread comes from outside the first inverter.
+     - medium
+     - The project's row c2c_duty_mismatch holds every sample within the 40 to 60% of c2c_duty, at typ and slow. The sizes stay as they are, because the wider inverter cost 0.15 GHz of toggle rate at slow in the same runs.
+     - Row c2c_duty_mismatch.
+   * - C3
+     - OpenROAD-flow-scripts buffers every input port that is not a clock, and its resizer may buffer any long net. On an MCML input a CMOS buffer would read both levels as 1. Without a guard the flow put eight buffers on the eight MCML inputs of the routed block, and the routed check would not see them, because it compares the layout with the routed database.
+     - high
+     - ``flow/c2c_block/mcml_inputs.tcl`` marks every net on a cml2cmos input as dont-touch before the floorplan, and cml2cmos is in DONT_USE_CELLS.
+     - tests/test_mcml_nets.py, which reads the final netlist of the routed block and fails when a net on a cml2cmos input is no input port or reaches any pin but another MCML input.
+   * - C4
+     - The first Liberty of cml2cmos named its power tables' slew axis input_net_transition, which a power table does not take. signoff's liberty check passed it, but OpenSTA's power report refused it (STA-0226) and OpenROAD then crashed in the flow's floorplan.
+     - medium
+     - The writer names the axis input_transition_time, as the kit's Liberty does. Listed as ``tool:liberty_power_axis``, since the liberty check reads power tables without this test.
+     - The cargo test templates_name_their_own_slew_axis, and the routed block's flow, whose floorplan runs a power report on the converter's Liberty.
    * - M1
      - While a latch holds with D opposite Q, the share 1 - s of the tail that the clock pair leaks into the sample pair pulls the high output down, so the hold swing is (2s - 1) · I_B · R_L. At the 90% floor of latch_steer that is 222 mV at typ and 197 mV at slow, below 230 mV.
      - high
