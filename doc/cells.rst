@@ -467,3 +467,38 @@ The abstract is CLASS CORE on CoreSite with SYMMETRY X Y, and the rails are pins
 ABUTMENT. Its obstructions hold all other Metal1 but none inside a pin, so that a router reaches
 every pin from Metal2. The kit's standard-cell LEF defines CoreSite, so the library configuration
 lists no technology LEF of its own. The extracted wiring is 6.10 fF.
+
+The figures of cml2cmos come from the sign-off run at commit 94fa7f8. The locked rows drive A and
+A_N from a cml_buf_x1 and load Y with four sg13g2_inv_1 inputs (``benches/cml2cmos.sp``). The
+toggle rate is found by bisection over 0.5 to 6.9 GHz in seven steps, and a trial passes when the
+highest and lowest values of Y over its last four periods reach 90% and 10% of VDD. The duty cycle is taken at VDD/2 over
+the seventh period at 1 GHz. ``benches/cml2cmos_mismatch.sp`` repeats the duty cycle with
+cml2cmos, its driver and cml_bias sampled, over the 30 fixed seeds of the sign-off command.
+
+====================================================  ==============  ==============
+figure                                                typ             slow
+====================================================  ==============  ==============
+toggle rate, Y to 10% and 90% of VDD (GHz)            4.3             2.8
+duty cycle at 1 GHz (%)                               49.9            49.4
+duty cycle over 30 samples, least to greatest (%)     47.1 to 51.9    45.0 to 52.9
+standard deviation over 30 samples (%)                1.07            1.70
+supply current toggling at 1 GHz (uA)                 141.9           84.0
+static power, A = 1 and A = 0 (uW)                    101.9, 139.8    44.0, 62.6
+====================================================  ==============  ==============
+
+The Liberty of each corner is written from ``slicecount char`` on the extracted netlist (see the
+characterisation page). At an input transition of 40 ps and a load of 12 fF, close to the four
+sg13g2_inv_1 of the rows, it gives these delays from A to Y.
+
+===========================  ==========  ==========
+Liberty delay (ps)           typ         slow
+===========================  ==========  ==========
+cell_rise                    176.9       286.4
+cell_fall                    167.4       269.9
+===========================  ==========  ==========
+
+The delay is long beside the toggle rate. It is the latency of four stages, the amplifier and
+three inverters, while the toggle rate asks only that each stage completes its edge within half a
+period. The inputs load the driving MCML output unevenly, 4.3 fF on A and 1.9 fF
+on A_N at typ. XM2 on A drains into o, which swings nearly rail to rail and so multiplies its
+gate-drain capacitance, while XM1 on A_N drains into the diode node p, which moves little.
