@@ -414,8 +414,8 @@ o, A = 1                           0.211       0.177
 o, A = 0                           1.128       1.027
 =================================  ==========  ==========
 
-The levels come from an operating point of ``build/extracted/cml2cmos.spice`` with ideal MCML
-inputs. A symmetrical amplifier, whose NMOS mirror would carry o all the way to VSS, was also
+The levels come from a probe outside the build, an ngspice operating point of
+``build/extracted/cml2cmos.spice`` with ideal MCML inputs. A symmetrical amplifier, whose NMOS mirror would carry o all the way to VSS, was also
 probed in schematic runs. Its second mirror adds a pole, and none of the fifteen sizings tried
 reached 10% and 90% of VDD at 2 GHz at the slow corner. The same schematic runs gave the
 five-device amplifier with three inverters 2.7 GHz.
