@@ -95,7 +95,9 @@ $(VENV)/ok: tests/requirements.txt | $(SETUP)
 	$(PYTHON) -m pip install --quiet -r tests/requirements.txt
 	touch $@
 
-check: cargo-test pytest signoff
+# the hand checks of pytest read the figures of the signoff run, so it comes last
+check: cargo-test signoff pytest
+.NOTPARALLEL: check
 
 cargo-test: $(SETUP)
 	$(call timed,cargo-test) cargo test --release --locked

@@ -9,7 +9,8 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 Xbias vrfp vrfn vdd 0 cml_bias
 
 .control
-tran 0.1n 300n 0 0.1n
+set num_threads=1
+tran 0.1n 300n 0 0.2n
 
 * final values
 let last = length(time) - 1

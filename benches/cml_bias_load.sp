@@ -40,7 +40,8 @@ Ctrack_p vrfp 0 300f
 Ctrack_n vrfn 0 300f
 
 .control
-tran 0.1n 300n 0 0.1n
+set num_threads=1
+tran 0.1n 300n 0 0.2n
 
 * final values
 let last = length(time) - 1

@@ -15,6 +15,7 @@ Sclamp vrfn 0 hold 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
+set num_threads=1
 * normal bias voltages at full supply
 op
 setplot const
@@ -25,7 +26,7 @@ let vrfn_normal = op1.v(vrfn)
 alterparam start = 0
 alterparam ramp = 1m
 reset
-tran 10n 1.2m 0 100n
+tran 10n 1.2m 0 1u
 let last = length(time) - 1
 let vrfp_out = abs(v(vrfp) - vrfp_normal) gt 0.02 * vrfp_normal
 let vrfn_out = abs(v(vrfn) - vrfn_normal) gt 0.02 * vrfn_normal
@@ -40,7 +41,7 @@ alterparam start = 1
 alterparam ramp = 1n
 alterparam hold = 1
 reset
-tran 0.1n 400n 0 0.1n
+tran 0.1n 400n 0 0.2n
 let last = length(time) - 1
 let vrfp_out = abs(v(vrfp) - vrfp_normal) gt 0.02 * vrfp_normal
 let vrfn_out = abs(v(vrfn) - vrfn_normal) gt 0.02 * vrfn_normal

@@ -37,6 +37,7 @@ XC8 cdd c8g c9s 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=16 mm_ok=0
 XC13 cxd cdd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=24 mm_ok=0
 
 .control
+set num_threads=1
 dc Vsel 0 1 1
 let swing_y = abs(v(y)[1] - v(y)[0])
 let swing_y_n = abs(v(y_n)[1] - v(y_n)[0])

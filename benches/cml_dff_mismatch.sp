@@ -11,10 +11,12 @@ cml_dff swing at both clock levels under mismatch, driven by cml_buf_x1 and load
 Vdd vdd 0 {vdd}
 Xbias vrfp vrfn vdd 0 cml_bias
 
-* swing: CLK rises at 1 and 5.5 ns and falls at 3.5 and 8 ns, D turns against Q 0.5 ns after
-* each rise, so that Q is held at 1 and then at 0, each with CLK high and then low, D opposite Q
-Vclk clk_sel 0 pwl(0 0 1n 0 1.05n 1 3.5n 1 3.55n 0 5.5n 0 5.55n 1 8n 1 8.05n 0)
-Vd d_sel 0 pwl(0 1 1.5n 1 1.55n 0 6n 0 6.05n 1)
+* four states with D opposite Q, each read 1.95 ns after its last input edge: CLK low with Q
+* held at 1 from the start, CLK high with Q at 0 after CLK rises at 2 ns and D at 2.5 ns, CLK
+* low with Q held at 0 after CLK falls at 4.5 ns, and CLK high with Q at 1 after CLK rises at
+* 6.5 ns and D at 7 ns
+Vclk clk_sel 0 pwl(0 0 2n 0 2.05n 1 4.5n 1 4.55n 0 6.5n 0 6.55n 1)
+Vd d_sel 0 pwl(0 0 2.5n 0 2.55n 1 7n 1 7.05n 0)
 Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
@@ -27,16 +29,21 @@ Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 
+* the operating point holds Q at 1, and the slave keeps that state once the transient frees it
+.ic v(q)={vdd} v(q_n)={vdd - vdd/4}
+.nodeset v(xdut.m)={vdd - vdd/4} v(xdut.m_n)={vdd}
+
 .control
-tran 5p 10n
-meas tran q_a1 find v(q) at=3.45n
-meas tran q_n_a1 find v(q_n) at=3.45n
-meas tran q_b1 find v(q) at=5.45n
-meas tran q_n_b1 find v(q_n) at=5.45n
-meas tran q_a0 find v(q) at=7.95n
-meas tran q_n_a0 find v(q_n) at=7.95n
-meas tran q_b0 find v(q) at=9.95n
-meas tran q_n_b0 find v(q_n) at=9.95n
+set num_threads=1
+tran 100p 9n 0 0.3n
+meas tran q_b1 find v(q) at=1.95n
+meas tran q_n_b1 find v(q_n) at=1.95n
+meas tran q_a0 find v(q) at=4.45n
+meas tran q_n_a0 find v(q_n) at=4.45n
+meas tran q_b0 find v(q) at=6.45n
+meas tran q_n_b0 find v(q_n) at=6.45n
+meas tran q_a1 find v(q) at=8.95n
+meas tran q_n_a1 find v(q_n) at=8.95n
 let high_q = q_a1 - q_a0
 let high_q_n = q_n_a0 - q_n_a1
 let low_q = q_b1 - q_b0
@@ -46,7 +53,6 @@ let low_swing = low_q lt low_q_n ? low_q : low_q_n
 let swing = high_swing lt low_swing ? high_swing : low_swing
 let swing_mv = 1000 * swing
 print swing_mv
-
 .endc
 
 .end

@@ -50,10 +50,15 @@ XC2 c_q c_d_n c_sample 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
 XC3 c_q_n c_q c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
 XC4 c_q c_q_n c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
 
+* the latch starts open with Q at 1
+.nodeset v(q)={vdd} v(q_n)={vdd - vdd/4}
+
 .control
+set num_threads=1
 save all @n.xc7.nsg13_lv_nmos[vdss] @n.xc5.nsg13_lv_nmos[vdss] @n.xc6.nsg13_lv_nmos[vdss]
 + @n.xc1.nsg13_lv_nmos[vdss] @n.xc2.nsg13_lv_nmos[vdss] @n.xc3.nsg13_lv_nmos[vdss] @n.xc4.nsg13_lv_nmos[vdss]
-tran 5p 12n
+* only settled levels are read, so the step is left to ngspice up to 0.3 ns
+tran 100p 12n 0 0.3n
 
 * VDS - VDSAT of each level
 let tail_m = v(xdut.tail) - @n.xc7.nsg13_lv_nmos[vdss]

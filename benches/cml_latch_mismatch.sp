@@ -12,10 +12,11 @@ Vdut vdd_dut 0 {vdd}
 Vtail vss_dut 0 0
 Xbias vrfp vrfn vdd 0 cml_bias
 
-* four states: open with Q at 1 until 2 ns, holding 1 against D until 4.3 ns, open with Q at 0
-* until 6.3 ns, holding 0 against D to the end; D turns 0.3 ns after CLK falls
-Vclk clk_sel 0 pwl(0 1 2n 1 2.05n 0 4.3n 0 4.35n 1 6.3n 1 6.35n 0)
-Vd d_sel 0 pwl(0 1 2.3n 1 2.35n 0 6.6n 0 6.65n 1)
+* four states, each read 1.95 ns after its last input edge: holding 1 against D from the
+* start, open with Q at 0 after CLK rises at 2 ns, holding 0 against D after CLK falls at 4 ns
+* and D rises at 5 ns, and open with Q at 1 after CLK rises at 7 ns
+Vclk clk_sel 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0 7n 0 7.05n 1)
+Vd d_sel 0 pwl(0 0 5n 0 5.05n 1)
 Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
@@ -28,16 +29,20 @@ Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 
+* the operating point holds Q at 1, and the latch keeps that state once the transient frees it
+.ic v(q)={vdd} v(q_n)={vdd - vdd/4}
+
 .control
-tran 5p 8.6n
-meas tran q_1 find v(q) at=1.95n
-meas tran q_n_1 find v(q_n) at=1.95n
-meas tran q_3 find v(q) at=4.25n
-meas tran q_n_3 find v(q_n) at=4.25n
-meas tran q_4 find v(q) at=6.25n
-meas tran q_n_4 find v(q_n) at=6.25n
-meas tran q_6 find v(q) at=8.55n
-meas tran q_n_6 find v(q_n) at=8.55n
+set num_threads=1
+tran 100p 9n 0 0.3n
+meas tran q_3 find v(q) at=1.95n
+meas tran q_n_3 find v(q_n) at=1.95n
+meas tran q_4 find v(q) at=3.95n
+meas tran q_n_4 find v(q_n) at=3.95n
+meas tran q_6 find v(q) at=6.95n
+meas tran q_n_6 find v(q_n) at=6.95n
+meas tran q_1 find v(q) at=8.95n
+meas tran q_n_1 find v(q_n) at=8.95n
 let open_q = q_1 - q_4
 let open_q_n = q_n_4 - q_n_1
 let held_q = q_3 - q_6

@@ -18,8 +18,6 @@ WIRE_SHARE = 0.05
 VDD = 1.2
 TEMPERATURE = 25
 FANOUT = 4
-HIGH_AT = "2.9n"
-LOW_AT = "4.9n"
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -286,73 +284,37 @@ HEADER = f""".lib cornerMOSlv.lib mos_tt
 DUT_NODES = {"A": "a", "A_N": "a_n", "Y": "y", "Y_N": "y_n", "VRFP": "vrfp", "VRFN": "vrfn", "VDD": "vdd_dut", "VSS": "vss_dut"}
 FANOUT_NODES = {"A": "y", "A_N": "y_n", "Y": "out1", "Y_N": "out1_n", "VRFP": "vrfp", "VRFN": "vrfn", "VDD": "vdd", "VSS": "0"}
 
-BENCH = """cml_buf_x1 swing, delay and toggle rate for the hand check
-{header}.param freq=250meg edge=20p
+BENCH = """cml_buf_x1 levels and input crossing for the hand check
+{header}.param edge=20p
 
 Vdd vdd 0 {{vdd}}
 Vdut vdd_dut 0 {{vdd}}
 Vtail vss_dut 0 0
 Xbias vrfp vrfn vdd 0 cml_bias
 
-Vin in 0 pulse({{vdd - vdd/4}} {{vdd}} 1n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
-Vin_n in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 1n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
+* sel 1 holds the input high for the levels
+Vsel sel 0 0
+Vin in_edge 0 pulse({{vdd - vdd/4}} {{vdd}} 0.1n {{edge}} {{edge}} 0.5n 1n)
+Vin_n in_n_edge 0 pulse({{vdd}} {{vdd - vdd/4}} 0.1n {{edge}} {{edge}} 0.5n 1n)
+Bin in 0 V = v(in_edge) + {{vdd}}/4 * v(sel)
+Bin_n in_n 0 V = v(in_n_edge) - {{vdd}}/4 * v(sel)
 Xdriver in in_n a a_n vrfp vrfn vdd 0 cml_buf_x1
 {dut}
 {fanout}
 .control
 set num_threads=1
 
-* levels and both edges at 250 MHz
-tran 1p 5.5n 0 2p
-meas tran y_high find v(y) at={high}
-meas tran y_low find v(y) at={low}
-meas tran y_n_high find v(y_n) at={low}
-meas tran y_n_low find v(y_n) at={high}
-let swing_y = y_high - y_low
-let swing_y_n = y_n_high - y_n_low
-let swing = swing_y lt swing_y_n ? swing_y : swing_y_n
-let swing_mv = 1000 * swing
-
-meas tran in_rise when v(a)=v(a_n) cross=1
-meas tran out_rise when v(y)=v(y_n) cross=1
-meas tran in_fall when v(a)=v(a_n) cross=2
-meas tran out_fall when v(y)=v(y_n) cross=2
-let delay_rise = out_rise - in_rise
-let delay_fall = out_fall - in_fall
-let delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
-meas tran input_crossing find v(a) at=in_rise
-
-meas tran tail avg i(vtail) from=1n to=5n
-let tail_ua = 1e6 * tail
-print swing_mv delay_ps tail_ua
-
-* levels of the nets that couple to the output, for the Miller weights
+* DC levels with the input low and high, and of the nets that couple to the output
+dc Vsel 0 1 1
+let y_high = v(y)[1]
+let y_low = v(y)[0]
+let tail_ua = 1e6 * mean(i(vtail))
+print y_high y_low tail_ua
 {levels}
-* toggle rate, eight steps of bisection
-setplot const
-let swing_two_thirds = 2 / 3 * tran1.swing
-let low_ghz = 1
-let high_ghz = 10
-repeat 8
-  setplot const
-  let trial_ghz = (low_ghz + high_ghz) / 2
-  let trial_hz = 1e9 * trial_ghz
-  let stop = 1n + 8 / trial_hz
-  let from = 1n + 6 / trial_hz
-  alterparam freq = $&trial_hz
-  reset
-  tran 1p $&stop 0 2p
-  meas tran peak max v(y) from=$&from to=$&stop
-  meas tran trough min v(y) from=$&from to=$&stop
-  if (peak - trough) ge swing_two_thirds
-    let const.low_ghz = trial_ghz
-  else
-    let const.high_ghz = trial_ghz
-  end
-end
-setplot const
-let toggle_ghz = low_ghz
-print toggle_ghz
+* the input pair's level where it crosses on the rising edge
+tran 1p 0.4n 0 5p
+meas tran in_rise when v(a)=v(a_n) cross=1
+meas tran input_crossing find v(a) at=in_rise
 .endc
 
 .end
@@ -500,11 +462,12 @@ def measure_bench(files, buffer):
     watched = [(name, nodes, piece) for name, nodes, piece in watched if piece not in weights[name]]
     levels = []
     for index, (name, nodes, piece) in enumerate(watched):
-        levels.append(f"meas tran level{index}_high find v({node(name, nodes, piece)}) at={HIGH_AT}")
-        levels.append(f"meas tran level{index}_low find v({node(name, nodes, piece)}) at={LOW_AT}")
+        levels.append(f"let level{index}_high = v({node(name, nodes, piece)})[1]")
+        levels.append(f"let level{index}_low = v({node(name, nodes, piece)})[0]")
+        levels.append(f"print level{index}_high level{index}_low")
     fanout = [instance(f"Xload{index}", dict(FANOUT_NODES, Y=f"out{index}", Y_N=f"out{index}_n"), buffer.ports) for index in range(1, FANOUT + 1)]
-    deck = BENCH.format(header=HEADER, dut=instance("Xdut", DUT_NODES, buffer.ports), fanout="\n".join(fanout), levels="\n".join(levels) + "\n", high=HIGH_AT, low=LOW_AT)
-    names = ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz", "y_high", "y_low", "input_crossing"]
+    deck = BENCH.format(header=HEADER, dut=instance("Xdut", DUT_NODES, buffer.ports), fanout="\n".join(fanout), levels="\n".join(levels) + "\n")
+    names = ["tail_ua", "y_high", "y_low", "input_crossing"]
     names += [f"level{index}_{state}" for index in range(len(watched)) for state in ("high", "low")]
     figures = run_deck(deck, names, files)
     reference = (figures["y_high"], figures["y_low"])
@@ -578,9 +541,23 @@ def measure_capacitances(files, buffer, crossing):
     return capacitances
 
 
+# the buffer's rows in signoff's run, with their units
+MEASURED = {"swing_mv": ("buf_swing", "mV"), "delay_ps": ("buf_delay", "ps"), "toggle_ghz": ("buf_toggle", "GHz")}
+
+
+def measured_figures():
+    """The buffer's figures at typ from signoff's last run, which must be younger than what it simulated."""
+    import signoff_results
+
+    sources = [os.path.join(EXTRACTED, cell + ".spice") for cell in ("cml_bias", "cml_buf_x1")]
+    sources.append(os.path.join(ROOT, "benches", "cml_buf_x1.sp"))
+    return {name: signoff_results.spec_value(row, "typ", unit, signoff_results.VALUES, sources) for name, (row, unit) in MEASURED.items()}
+
+
 def hand_check():
-    """Measured figures of cml_buf_x1 at typ beside the figures of the hand calculation."""
+    """Measured figures of cml_buf_x1 at typ, from signoff's run, beside the figures of the hand calculation."""
     files = cell_files()
+    measured = measured_figures()
     buffer = parse_subcircuit(files["cml_buf_x1.spice"], "cml_buf_x1", "cml_buf_x1.spice")
     bench, weights = measure_bench(files, buffer)
     tail = bench["tail_ua"] * 1e-6
@@ -603,7 +580,7 @@ def hand_check():
     tau = load * capacitance
     wire = max(wire_resistance(buffer, "Y"), wire_resistance(buffer, "A"))
     return {
-        "measured": {"swing_mv": bench["swing_mv"], "delay_ps": bench["delay_ps"], "toggle_ghz": bench["toggle_ghz"]},
+        "measured": measured,
         "hand": {"swing_mv": 1e3 * tail * load, "delay_ps": 1e12 * 0.69 * tau, "toggle_ghz": 1e-9 / (4 * tau * math.atanh(2 / 3))},
         "parts": {
             "tail_ua": bench["tail_ua"], "load_ohm": load, "low_level_ohm": low_level, "wire_ohm": wire,

@@ -67,10 +67,13 @@ Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 * copies of the stack's NMOS, held at the cell's node voltages
 {copies}
 
+* the latch starts open with Q at 1
+.nodeset v(q)={{vdd}} v(q_n)={{vdd - vdd/4}}
+
 .control
 set num_threads=1
 save all {saved}
-tran 5p 12n
+tran 100p 12n 0 0.3n
 {measures}
 .endc
 

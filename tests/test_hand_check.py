@@ -9,7 +9,7 @@ from handcheck import (
 )
 
 CASES = os.path.join(handcheck.ROOT, "tests", "cases")
-BENCH_NAMES = ["swing_mv", "delay_ps", "tail_ua", "toggle_ghz"]
+BENCH_NAMES = ["tail_ua", "y_high", "y_low", "input_crossing"]
 UNITS = {"swing_mv": "mV", "delay_ps": "ps", "toggle_ghz": "GHz"}
 
 
@@ -118,6 +118,14 @@ def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
         handcheck.hand_check()
 
 
+def test_missing_signoff_table_fails(tmp_path, monkeypatch):
+    import signoff_results
+
+    monkeypatch.setattr(signoff_results, "VALUES", str(tmp_path / "values.csv"))
+    with pytest.raises(HandCheckError, match="signoff run"):
+        handcheck.hand_check()
+
+
 def test_load_is_found():
     loads = load_devices(subcircuit("hand_netlist.spice"))
     assert [load["name"] for load in loads] == ["X2"]
@@ -173,7 +181,7 @@ def test_reference_swing_bound(swing, fails):
 # ngspice output
 def test_figures_are_read():
     figures = read_figures(read_case("hand_bench.txt"), BENCH_NAMES)
-    assert figures == {"swing_mv": 366.3787, "delay_ps": 49.765, "tail_ua": 68.82583, "toggle_ghz": 3.53125}
+    assert figures == {"tail_ua": 68.82583, "y_high": 1.19186, "y_low": 0.8131533, "input_crossing": 1.038228}
 
 
 @pytest.mark.parametrize("name", ["hand_bench_missing.txt", "hand_bench_garbled.txt", "hand_bench_nan.txt"])
@@ -194,7 +202,7 @@ def test_missing_kit_fails(monkeypatch):
         handcheck.run_deck("empty\n.end\n", ["swing_mv"], {})
 
 
-# measurements on ngspice output that the decks wrote for hand_netlist_rc.spice
+# measurements on ngspice output in the form that the decks print, with levels for the nets of hand_netlist_rc.spice
 @pytest.fixture
 def replay(monkeypatch):
     def use(name):

@@ -8,7 +8,7 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 |---|---|
 | `make` | draws every cell, extracts it through `signoff extract`, characterises cml2cmos, writes the abstracts and places and routes the block c2c_block |
 | `make routed` | places and routes c2c_block alone, in build/flow |
-| `make check` | runs `cargo test`, `pytest` and `signoff run signoff/cml.toml` |
+| `make check` | runs `cargo test`, `signoff run signoff/cml.toml` and then `pytest`, whose hand checks read the figures of that run |
 
 Both commands install what they use on a fresh machine: the first run of either calls `.ci/install`, which installs the Debian packages (make, patch, time, git, python3-venv) and stops if a tool below is missing, and `make check` builds the Python venv in build/venv.
 
@@ -28,7 +28,7 @@ After a layout or schematic change, `make views` copies the new LEF, Liberty and
 | `slicecount list` | lists the cells it can draw |
 | `slicecount rules` | prints the rule table the generators draw from |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run takes minutes.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A whole run takes minutes. After it, `.ci/spec_times signoff/cml.toml build/signoff/cml/spec` sums the run time of the spec benches per cell against the budget of the characterisation page, and CI prints that table after the time of each stage.
 
 ## Tools
 
