@@ -63,7 +63,7 @@ if tran1.delay_ps gt 0
     let trial_hz = 1e9 * trial_ghz
     let from = 0.1n + 6 / trial_hz
     let stop = 0.1n + 10 / trial_hz
-    let step = 1 / trial_hz / 60
+    let step = 1 / trial_hz / 40
     alterparam freq = $&trial_hz
     reset
     tran 1p $&stop 0 $&step

@@ -92,7 +92,7 @@ if tran1.delay_ps gt 0
     setplot const
     let trial_ghz = (low_ghz + high_ghz) / 2
     let trial_hz = 1e9 * trial_ghz
-    let stop = 0.1n + 13 / trial_hz
+    let stop = 0.1n + 12 / trial_hz
     let from = 0.1n + 4.95 / trial_hz
     let step = 1 / trial_hz / 25
     alterparam freq = $&trial_hz
