@@ -133,3 +133,80 @@ Liberty and max from the slow one. signoff's liberty check asks for the specify 
 since A and A_N are a legal pair that switches together, and it finds no arc missing for A_N.
 ``make views`` copies both into ``views/``, and signoff's rebuilt check compares them with every
 build.
+
+Spec benches
+------------
+
+signoff runs the decks of ``benches/`` on the extracted netlists for the specification rows. Each
+MCML cell has a budget of 150 CPU seconds in these benches, at both corners and with its 30
+mismatch samples at each. A cell's benches are those whose names begin with the cell's name, and
+``.ci/spec_times`` sums the run time of each from signoff's run folders, from the deck that signoff
+writes to the last line of the ngspice log. An ngspice run has one thread (``set num_threads=1`` in
+every deck), so that time bounds its CPU time from above. CI prints the table after every run.
+
+Most of a run's cost is Newton iterations on the whole bench, cml_bias included, at 5 to 10 ms
+each, and every run first spends 1.4 to 1.9 s reading the kit's models and expanding its netlist.
+The benches therefore follow these rules.
+
+- A DC figure is read from operating points, either a DC sweep of a select source (the buffer's
+  swing) or a transient whose step ngspice chooses, bounded at 0.3 ns, where only settled levels are
+  read. The held states of cml_latch and cml_dff start from an operating point whose ``.ic`` holds
+  Q at 1, and the latch keeps that state once the transient frees it. Four or five input edges
+  then reach the other states, each read 1.95 ns after its last edge.
+- ``.nodeset`` gives the operating point the state of its bistable and CMOS nodes, so that Newton
+  converges directly, in 30 to 50 iterations for a latch sample, where gmin stepping took 300 to
+  400.
+- A timing figure is read from one or two edges that start from the operating point, with the
+  step bounded at 5 ps for a delay and 10 ps for a duty cycle.
+- A search starts from a bracket derived from the delay that the same deck measures first, and
+  runs a fixed count of bisection steps, one short transient each.
+
+===========  =========================  ========  =======================  =====================
+bench        bracket                    steps     trial                    step bound
+===========  =========================  ========  =======================  =====================
+cml_buf_x1   0.15 / t_d to 0.22 / t_d   5         4 periods, last 2        1/60 of a period
+cml_dff      0.34 / t_d to 0.46 / t_d   4         12 periods, 8 edges      1/25 of a period
+cml2cmos     0.68 / t_d to 0.92 / t_d   5         10 periods, last 4       1/40 of a period
+===========  =========================  ========  =======================  =====================
+
+For cml_buf_x1 and cml2cmos t_d is the cell's own delay, and for cml_dff it is the delay from CLK
+to Q. The brackets are centred on the products of the rates of the sign-off run at commit 60a6f64 with
+the delays that these benches measure: 0.18 for the buffer, 0.40 for the flip-flop and 0.79 to
+0.83 for the converter. The resolution of a search is its bracket's width over 2 to the power of
+its steps. Each bench prints it as ``toggle_step_ghz``, and the table gives it from the sign-off run
+at commit 46ed55f. A search in which no trial passes reports a rate of 0, so the
+row fails. One in which every trial passes reports the top of its bracket less one step, which is
+less than the rate.
+
+=========================================  ==========  ==========
+resolution (GHz)                           typ         slow
+=========================================  ==========  ==========
+cml_buf_x1, toggle rate                    0.047       0.035
+cml_dff, divide-by-2 rate                  0.049       0.036
+cml2cmos, toggle rate                      0.041       0.026
+=========================================  ==========  ==========
+
+Each resolution lies well inside the distance between its figure and its row's bound. A trial of
+cml2cmos runs ten periods because the converter's inner node takes several periods to settle to
+its mean level near the toggle rate: judged over its second to fourth periods, the search read
+5.0 GHz at typ against 4.3 GHz. The divider's trials keep the swing circuit of the same deck with
+its inputs held still, since a deck holds one netlist (pending ``ci:dff_divider_deck``).
+
+No MCML cell keeps to its budget yet (pending ``ci:cell_budget``). The 60 mismatch samples of a
+cell spend 85 to 115 s reading their netlists before any analysis. The CPU times below are those
+of the decks of the sign-off run at commit 46ed55f, run again under ``/usr/bin/time`` six at a time
+with one core each, a probe outside the build. CI's table from the run folders reads higher on two
+cores, where other checks share the cores with the benches.
+
+==========  ======================================  ======  ===========
+cell        benches                                 runs    CPU (s)
+==========  ======================================  ======  ===========
+cml_bias    cml_bias, cml_bias_slow, cml_bias_load  6       232
+cml_buf_x1  cml_buf_x1, cml_buf_x1_mismatch         62      168
+cml_latch   cml_latch, cml_latch_mismatch           62      182
+cml_dff     cml_dff, cml_dff_mismatch               62      397
+cml2cmos    cml2cmos, cml2cmos_mismatch             62      450
+==========  ======================================  ======  ===========
+
+cml2cmos is a row cell and has no budget of its own. The same five cells spent about 13,600 CPU
+seconds in ``make check`` at commit 60a6f64, against about 1,750 at commit 2332089 on two cores.

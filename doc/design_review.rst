@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7, and C1 to C4 for cml2cmos and its routed block). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7, C1 to C4 for cml2cmos and its routed block, and T1 to T6 for the cut in simulation time). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
      - buf_toggle is at least 2.5 GHz and dff_toggle at least 4 GHz, both by the two-thirds swing criterion. A gate's toggle rate is compared with 1 / (4 τ · atanh(2/3)), and 1 / (2 t_d) is kept for the divide-by-2 flip-flop alone.
-     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). Row dff_toggle, and tests/test_dff_toggle_hand.py, which compares the divide-by-2 rate of cml_dff at typ with 1 / (2 t_d) of its latch, 1.42 times the measured rate. dff_toggle misses its 4 GHz (row P5).
+     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). Row dff_toggle, and tests/test_dff_toggle_hand.py, which compares the divide-by-2 rate of cml_dff at typ with 1 / (2 t_d) of its latch, 1.48 times the rate of the sign-off run at commit 46ed55f. dff_toggle misses its 4 GHz (row P5).
    * - 3
      - cml_pdly3 switched only its weight-1, 2 and 4 tails, so code 0 left no tail current, no swing and no delay. The monotonic row would fail a clean copy, and the code-bit fault could not turn a passing item into a failing one.
      - high
@@ -217,3 +217,33 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - low
      - None. The rows read overshoot as a crossing of the final value, and the fall from above is bounded by the start-up rows, which wait until both voltages stay within 2%.
      - Rows bias_startup and bias_load_startup.
+   * - T1
+     - A bisection whose rate lies outside its bracket cannot measure it. Below the bracket it would report the bracket's lower end, which for a fast cell lies above the row's bound, so a cell that fails every trial could pass.
+     - high
+     - Each search counts its passing trials and reports 0 when none passed, so the row fails. A rate above the bracket reads as the top less one step, which is below the rate, so a minimum row cannot pass wrongly either. The brackets are centred on the rate-delay products measured before.
+     - Rows buf_toggle, dff_toggle and c2c_toggle, and the planted fault ``buf_tail_gate_cut``, whose buffer has no delay to bracket and whose search is skipped.
+   * - T2
+     - The divider's trials in ``benches/cml_dff.sp`` carry the swing circuit of the same deck, a second flip-flop with two drivers and four loads. Held still, it adds about 45% to the time of each trial, in a probe at typ that ran the trials on a deck without it.
+     - low
+     - None yet. A deck holds one netlist, and signoff's command benches, which could run two decks, would bypass its reading of the deck. Listed as ``ci:dff_divider_deck``.
+     - ``.ci/spec_times`` in every CI run.
+   * - T3
+     - cml_bias extracted with capacitance only would shed 1,088 of its 1,093 resistors, and each Newton iteration of a latch mismatch sample would take about a fifth less time. The same probe moved that sample's swing from 284.2 to 291.9 mV at typ, 2.7%, because the replica's rails carry 640 uA.
+     - low
+     - None. cml_bias keeps wire resistance, as every other cell does.
+     - A probe of ``benches/cml_latch_mismatch.sp``, seed 1 at typ, on a copy of the extraction with ``parasitics = "c"`` for cml_bias.
+   * - T4
+     - Trials of cml2cmos judged over their second to fourth periods read 5.0 GHz at typ against the 4.3 GHz of trials judged over the sixth to tenth, because the converter's inner node takes several periods to settle to its mean level near the toggle rate.
+     - medium
+     - The trials keep ten periods and judge the last four.
+     - Row c2c_toggle.
+   * - T5
+     - The DC levels of cml_dff moved by up to 0.8 mV at typ while a divider in the same deck toggled at 1 GHz on the same cml_bias: its swing read 299.0 mV then, and 299.8 mV with the divider still.
+     - low
+     - None for the cell. The swing row now reads the quiet DC swing. A tile of div10 will see its neighbours toggle in the same way, so div10's swing is to be measured while it counts.
+     - Row dff_swing at commits 60a6f64 and 46ed55f.
+   * - T6
+     - Every bench run reads the kit's models and expands its netlist for 1.4 to 1.9 s before its first analysis, so a cell's 60 mismatch samples spend 85 to 115 s of its budget of 150 CPU seconds before they simulate anything.
+     - medium
+     - None yet. The benches keep to the rules of the characterisation page, and the cells over the budget are listed as ``ci:cell_budget`` with their times.
+     - ``.ci/spec_times`` in every CI run.
