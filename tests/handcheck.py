@@ -547,11 +547,11 @@ MEASURED = {"swing_mv": ("buf_swing", "mV"), "delay_ps": ("buf_delay", "ps"), "t
 
 def measured_figures():
     """The buffer's figures at typ from signoff's last run, which must be younger than what it simulated."""
+    # signoff_results imports this module
     import signoff_results
 
-    sources = [os.path.join(EXTRACTED, cell + ".spice") for cell in ("cml_bias", "cml_buf_x1")]
-    sources.append(os.path.join(ROOT, "benches", "cml_buf_x1.sp"))
-    return {name: signoff_results.spec_value(row, "typ", unit, signoff_results.VALUES, sources) for name, (row, unit) in MEASURED.items()}
+    cells = ("cml_bias", "cml_buf_x1")
+    return {name: signoff_results.bench_figure(row, "typ", unit, cells, "cml_buf_x1") for name, (row, unit) in MEASURED.items()}
 
 
 def hand_check():

@@ -53,3 +53,10 @@ def spec_value(row, corner, unit, path=VALUES, newer_than=()):
     if given != unit:
         raise HandCheckError(f"{path}: {row} at {corner} is in {given}, not {unit}")
     return value
+
+
+def bench_figure(row, corner, unit, cells, bench):
+    """A figure of signoff's last run, which must be younger than the netlists and the deck it simulated."""
+    sources = [os.path.join(ROOT, "build", "extracted", cell + ".spice") for cell in cells]
+    sources.append(os.path.join(ROOT, "benches", bench + ".sp"))
+    return spec_value(row, corner, unit, VALUES, sources)

@@ -1,8 +1,8 @@
-import os
 import sys
 
 import extracted
-from handcheck import ROOT, TOLERANCE, HandCheckError, run_deck, within
+import signoff_results
+from handcheck import TOLERANCE, HandCheckError, run_deck, within
 
 CORNER = "typ"
 CELLS = ("cml_bias", "cml_buf_x1", "cml_latch")
@@ -64,11 +64,7 @@ def rate_from_delay(delay):
 
 def measured_rate():
     """The divide-by-2 rate of cml_dff at typ from signoff's last run, in hertz."""
-    import signoff_results
-
-    sources = [os.path.join(extracted.EXTRACTED, cell + ".spice") for cell in ("cml_bias", "cml_buf_x1", "cml_latch", "cml_dff")]
-    sources.append(os.path.join(ROOT, "benches", "cml_dff.sp"))
-    rate = signoff_results.spec_value("dff_toggle", CORNER, "GHz", signoff_results.VALUES, sources)
+    rate = signoff_results.bench_figure("dff_toggle", CORNER, "GHz", ("cml_bias", "cml_buf_x1", "cml_latch", "cml_dff"), "cml_dff")
     if not rate > 0:
         raise HandCheckError(f"signoff gives cml_dff a divide-by-2 rate of {rate} GHz")
     return 1e9 * rate
