@@ -1,0 +1,467 @@
+#!/usr/bin/env python3
+"""Schematic probes of the latch's clock drive at the signed-off corners.
+
+    python3 studies/clock_drive.py CANDIDATE [CANDIDATE ...] [--corner slow] [--samples 30]
+    python3 studies/clock_drive.py --list
+
+Each candidate is a flip-flop from two latch cores and, where it has one, its own clock buffer.
+Its figures are the latch bench's levels (swing, margins, steer), the supply current in units of
+one cml_buf_x1, the divide-by-2 rate from a bisection and, with --samples, the least mismatch swing.
+Runs go to build/study/clock_drive/CANDIDATE/CORNER, one folder per ngspice run.
+"""
+import argparse
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+SPICEINIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+CORNERS = {
+    "typ": ("tt", 1.2, 25, "typ", "typ", "tt"),
+    "slow": ("ss", 1.08, 125, "wcs", "wcs", "ss"),
+}
+
+# bisection of the divide-by-2 rate, in GHz: 7 steps resolve 5/128 GHz
+LOW_GHZ = 1.0
+HIGH_GHZ = 6.0
+STEPS = 7
+
+# stack devices: fingers of 1.2/0.13 um for the sample, hold and clock pairs, tail fingers of 2/1 um
+BUILT = {"sample": 4, "hold": 4, "clock": 4, "tail": 4, "finger": 1.2,
+         "load": (0.84, 0.26, 2), "drive": "data"}
+
+# clock buffer inside the flip-flop: pair fingers of 0.6/0.13 um, PMOS loads (w, l, m) on VRFP
+BUFFER = {"pair": 2, "tail": 4, "load": (0.8, 0.26, 2)}
+
+
+def candidate(**changes):
+    sizes = dict(BUILT)
+    sizes.update(changes)
+    return sizes
+
+
+CANDIDATES = {
+    # (a) clock at data levels, from the cml_buf_x1 that drives CLK
+    "a444": candidate(),
+    "a333": candidate(sample=3, hold=3, clock=3),
+    "a224": candidate(sample=2, hold=2, clock=4),
+    "a334": candidate(sample=3, hold=3, clock=4),
+    "a324": candidate(sample=3, hold=2, clock=4),
+    "a222": candidate(sample=2, hold=2, clock=2),
+    # (b) a clock buffer inside the flip-flop whose narrower loads give a larger clock swing
+    "b444_x1": candidate(drive="buffer", buffer=dict(BUFFER)),
+    "b224_x1": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER)),
+    "b224_w6": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b224_w5": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.5, 0.26, 2))),
+    "b222_w6": candidate(sample=2, hold=2, clock=2, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b223_w6": candidate(sample=2, hold=2, clock=3, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b233_w6": candidate(sample=2, hold=3, clock=3, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b334_w6": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "i444": candidate(drive="ideal"),
+    "i222": candidate(sample=2, hold=2, clock=2, drive="ideal"),
+    "i111": candidate(sample=1, hold=1, clock=1, drive="ideal"),
+    "j444": candidate(drive="ideal_big"),
+    "j224": candidate(sample=2, hold=2, clock=4, drive="ideal_big"),
+    "j222": candidate(sample=2, hold=2, clock=2, drive="ideal_big"),
+    "j111": candidate(sample=1, hold=1, clock=1, drive="ideal_big"),
+    "b224_2x6": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.6, 0.26, 4))),
+    "b224_2x7": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.7, 0.26, 4))),
+    "b224_2x5": candidate(sample=2, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.5, 0.26, 4))),
+    "b334_2x6": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.6, 0.26, 4))),
+    "b225_2x6": candidate(sample=2, hold=2, clock=5, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.6, 0.26, 4))),
+    "b223_2x6": candidate(sample=2, hold=2, clock=3, drive="buffer", buffer=dict(BUFFER, pair=4, tail=8, load=(0.6, 0.26, 4))),
+    "j224_short": candidate(sample=2, hold=2, clock=4, drive="ideal_big", load=(0.42, 0.13, 2)),
+    "c224": candidate(sample=2, hold=2, clock=4, drive="shift", tail=16),
+    "c114": candidate(sample=1, hold=1, clock=4, drive="shift", tail=16),
+    "c214": candidate(sample=2, hold=1, clock=4, drive="shift", tail=16),
+    "b333_w6": candidate(sample=3, hold=3, clock=3, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b324_w6": candidate(sample=3, hold=2, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b234_w6": candidate(sample=2, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b334_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.7, 0.26, 2))),
+    "b334_w5": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.5, 0.26, 2))),
+    "b334_p1": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=1, load=(0.6, 0.26, 2))),
+    "b334_p4": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, load=(0.6, 0.26, 2))),
+    "b444_w6": candidate(drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "b334n_w6": candidate(sample=4, hold=4, clock=4, finger=0.9, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2))),
+    "j334": candidate(sample=3, hold=3, clock=4, drive="ideal_big"),
+    "e224_16": candidate(sample=2, hold=2, clock=4, drive="level", tail=16, buffer=dict(BUFFER)),
+    "e224_32": candidate(sample=2, hold=2, clock=4, drive="level", tail=32, buffer=dict(BUFFER)),
+    "e114_32": candidate(sample=1, hold=1, clock=4, drive="level", tail=32, buffer=dict(BUFFER)),
+    "e214_32": candidate(sample=2, hold=1, clock=4, drive="level", tail=32, buffer=dict(BUFFER)),
+    "e222_32": candidate(sample=2, hold=2, clock=2, drive="level", tail=32, buffer=dict(BUFFER)),
+    "e224_32w": candidate(sample=2, hold=2, clock=4, drive="level", tail=32, buffer=dict(BUFFER, load=(1.2, 0.26, 2))),
+    "c224_32": candidate(sample=2, hold=2, clock=4, drive="shift", tail=32),
+    "c114_32": candidate(sample=1, hold=1, clock=4, drive="shift", tail=32),
+    "d_slave2": candidate(slave=dict(sample=8, hold=8, clock=8, tail=8, load=(0.84, 0.26, 4))),
+    "d_slave2_levels": candidate(sample=8, hold=8, clock=8, tail=8, load=(0.84, 0.26, 4)),
+    "d_both2": candidate(tail=8, load=(0.84, 0.26, 4)),
+    "d_slave2_b6": candidate(drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), sample=2, hold=2, clock=4, slave=dict(sample=4, hold=4, clock=8, tail=8, load=(0.84, 0.26, 4))),
+    # (c) clock shifted down by VDD/4 by an ideal source, so that the clock pair saturates, on a
+    # tail four times wider whose gate an ideal source sets for the unit current
+    "c222": candidate(sample=2, hold=2, clock=2, drive="shift", tail=16),
+    "c111": candidate(sample=1, hold=1, clock=1, drive="shift", tail=16),
+    "c221": candidate(sample=2, hold=2, clock=1, drive="shift", tail=16),
+}
+
+
+def header(corner, seed=None):
+    process, vdd, temp, res, cap, dio = CORNERS[corner]
+    suffix = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ{suffix}",
+        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {ROOT}/cells/cml_bias.spice",
+        f".include {ROOT}/cells/cml_buf_x1.spice",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def nmos(name, drain, gate, source, width, length, fingers):
+    return f"{name} {drain} {gate} {source} VSS sg13_lv_nmos w={width}u l={length}u ng=1 m={fingers}"
+
+
+def cells(c):
+    """The latch cores and the clock buffer of candidate c."""
+    text = latch_cell("probe_latch", c)
+    if "slave" in c:
+        text += latch_cell("probe_slave", dict(c, **c["slave"]))
+    if c["drive"] == "level":
+        b = c["buffer"]
+        w, l, m = b["load"]
+        text += "\n".join([
+            ".subckt probe_level A A_N Y Y_N VRFP VRFN VDD VSS",
+            nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
+            nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
+            nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
+            f"XM4 Y_N VRFP top VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+            f"XM5 Y VRFP top VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+            "XM6 top VRFP VDD VDD sg13_lv_pmos w=0.8u l=0.26u ng=1 m=2",
+            ".ends probe_level",
+        ]) + "\n"
+    if c["drive"] == "buffer":
+        b = c["buffer"]
+        w, l, m = b["load"]
+        text += "\n".join([
+            ".subckt probe_clock A A_N Y Y_N VRFP VRFN VDD VSS",
+            nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
+            nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
+            nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
+            f"XM4 Y_N VRFP VDD VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+            f"XM5 Y VRFP VDD VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+            ".ends probe_clock",
+        ]) + "\n"
+    return text
+
+
+def latch_cell(name, c):
+    finger = c["finger"]
+    load_w, load_l, load_m = c["load"]
+    latch = [
+        f".subckt {name} D D_N CLK CLK_N Q Q_N VRFP TG VDD VSS",
+        nmos("XM1", "Q_N", "D", "sample", finger, 0.13, c["sample"]),
+        nmos("XM2", "Q", "D_N", "sample", finger, 0.13, c["sample"]),
+        nmos("XM3", "Q_N", "Q", "hold", finger, 0.13, c["hold"]),
+        nmos("XM4", "Q", "Q_N", "hold", finger, 0.13, c["hold"]),
+        nmos("XM5", "sample", "CLK", "tail", finger, 0.13, c["clock"]),
+        nmos("XM6", "hold", "CLK_N", "tail", finger, 0.13, c["clock"]),
+        nmos("XM7", "tail", "TG", "VSS", 2, 1, c["tail"]),
+        f"XM8 Q_N VRFP VDD VDD sg13_lv_pmos w={load_w}u l={load_l}u ng=1 m={load_m}",
+        f"XM9 Q VRFP VDD VDD sg13_lv_pmos w={load_w}u l={load_l}u ng=1 m={load_m}",
+        f".ends {name}",
+    ]
+    return "\n".join(latch) + "\n"
+
+
+def clock_drive(c, source, source_n, clk, clk_n):
+    """Lines that take the ideal MCML levels on source and source_n to the clock pins."""
+    lines = [f"Xclock {source} {source_n} clk_out clk_out_n vrfp vrfn vdd 0 cml_buf_x1"]
+    if c["drive"] == "data":
+        lines += [f"Rclock clk_out {clk} 1", f"Rclock_n clk_out_n {clk_n} 1"]
+    elif c["drive"] == "buffer":
+        lines += [f"Xbuffer clk_out clk_out_n {clk} {clk_n} vrfp vrfn vdd_clk 0 probe_clock"]
+    elif c["drive"] == "level":
+        lines += [f"Xbuffer clk_out clk_out_n {clk} {clk_n} vrfp vrfn vdd_clk 0 probe_level"]
+    elif c["drive"] == "ideal":
+        lines = [f"Rclock {source} {clk} 1", f"Rclock_n {source_n} {clk_n} 1"]
+    elif c["drive"] == "ideal_big":
+        lines = [f"Bbig {clk} 0 V = {{vdd}} - 2 * ({{vdd}} - v({source}))", f"Bbig_n {clk_n} 0 V = {{vdd}} - 2 * ({{vdd}} - v({source_n}))"]
+    else:
+        lines += [f"Bshift {clk} 0 V = v(clk_out) - {{vdd}}/4", f"Bshift_n {clk_n} 0 V = v(clk_out_n) - {{vdd}}/4"]
+    return "\n".join(lines)
+
+
+def tail_gate(c):
+    """The latch tail's gate net, with a unit-current replica where the tail is not the unit's."""
+    if c["drive"] not in ("shift", "level"):
+        return "vrfn", ""
+    # a diode of the latch's tail carrying the current of one unit tail on VRFN sets the gate
+    return "tg", "\n".join([
+        "Vunit vdd unit 0",
+        "Xunit unit vrfn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4",
+        "Funit 0 tg Vunit 1",
+        f"Xdiode tg tg 0 0 sg13_lv_nmos w=2u l=1u ng=1 m={c['tail']}",
+    ])
+
+
+LEVELS = """latch levels in six input states
+{header}{cells}
+Vdd vdd 0 {{vdd}}
+Vdut vdd_dut 0 {{vdd}}
+Vclk_supply vdd_clk 0 {{vdd}}
+Vref vdd_ref 0 {{vdd}}
+Vtail vss_dut 0 0
+Xbias vrfp vrfn vdd 0 cml_bias
+{tail}
+
+Vclk clk_sel 0 pwl(0 1 2n 1 2.05n 0 6n 0 6.05n 1 8n 1 8.05n 0)
+Vd d_sel 0 pwl(0 1 4n 1 4.05n 0 10n 0 10.05n 1)
+Bclk clk_in 0 V = {{vdd}} - {{vdd}}/4 + {{vdd}}/4 * v(clk_sel)
+Bclk_n clk_in_n 0 V = {{vdd}} - {{vdd}}/4 * v(clk_sel)
+Bd d_in 0 V = {{vdd}} - {{vdd}}/4 + {{vdd}}/4 * v(d_sel)
+Bd_n d_in_n 0 V = {{vdd}} - {{vdd}}/4 * v(d_sel)
+{clock}
+Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
+Xdut d d_n clk clk_n q q_n vrfp {gate} vdd_dut vss_dut probe_latch
+Xload1 q q_n out1 out1_n vrfp vrfn vdd_ref 0 cml_buf_x1
+Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
+Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
+Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
+
+Etail c_tail 0 xdut.tail 0 1
+Esample c_sample 0 xdut.sample 0 1
+Ehold c_hold 0 xdut.hold 0 1
+Eq c_q 0 q 0 1
+Eq_n c_q_n 0 q_n 0 1
+Ed c_d 0 d 0 1
+Ed_n c_d_n 0 d_n 0 1
+Eclk c_clk 0 clk 0 1
+Eclk_n c_clk_n 0 clk_n 0 1
+Egate c_gate 0 {gate} 0 1
+XC7 c_tail c_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1 m={tail_m} mm_ok=0
+Vc5 c5_d c_sample 0
+XC5 c5_d c_clk c_tail 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={clock_m} mm_ok=0
+Vc6 c6_d c_hold 0
+XC6 c6_d c_clk_n c_tail 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={clock_m} mm_ok=0
+XC1 c_q_n c_d c_sample 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={sample_m} mm_ok=0
+XC2 c_q c_d_n c_sample 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={sample_m} mm_ok=0
+XC3 c_q_n c_q c_hold 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={hold_m} mm_ok=0
+XC4 c_q c_q_n c_hold 0 sg13_lv_nmos w={finger}u l=0.13u ng=1 m={hold_m} mm_ok=0
+
+.nodeset v(q)={{vdd}} v(q_n)={{vdd - vdd/4}}
+
+.control
+set num_threads=1
+save all @n.xc7.nsg13_lv_nmos[vdss] @n.xc5.nsg13_lv_nmos[vdss] @n.xc6.nsg13_lv_nmos[vdss]
++ @n.xc1.nsg13_lv_nmos[vdss] @n.xc2.nsg13_lv_nmos[vdss] @n.xc3.nsg13_lv_nmos[vdss] @n.xc4.nsg13_lv_nmos[vdss]
+tran 100p 12n 0 0.3n
+let tail_m = v(xdut.tail) - @n.xc7.nsg13_lv_nmos[vdss]
+let clk_m = v(xdut.sample) - v(xdut.tail) - @n.xc5.nsg13_lv_nmos[vdss]
+let clk_n_m = v(xdut.hold) - v(xdut.tail) - @n.xc6.nsg13_lv_nmos[vdss]
+let sample_m = v(q_n) - v(xdut.sample) - @n.xc1.nsg13_lv_nmos[vdss]
+let sample_n_m = v(q) - v(xdut.sample) - @n.xc2.nsg13_lv_nmos[vdss]
+let hold_m = v(q_n) - v(xdut.hold) - @n.xc3.nsg13_lv_nmos[vdss]
+let hold_n_m = v(q) - v(xdut.hold) - @n.xc4.nsg13_lv_nmos[vdss]
+let clk_share = i(vc5) / (i(vc5) + i(vc6))
+let clk_n_share = i(vc6) / (i(vc5) + i(vc6))
+meas tran q_1 find v(q) at=1.95n
+meas tran q_n_1 find v(q_n) at=1.95n
+meas tran q_3 find v(q) at=5.95n
+meas tran q_n_3 find v(q_n) at=5.95n
+meas tran q_4 find v(q) at=7.95n
+meas tran q_n_4 find v(q_n) at=7.95n
+meas tran q_6 find v(q) at=11.95n
+meas tran q_n_6 find v(q_n) at=11.95n
+meas tran clk_high find v(clk) at=1.95n
+meas tran clk_low find v(clk) at=3.95n
+let open_q = q_1 - q_4
+let open_q_n = q_n_4 - q_n_1
+let held_q = q_3 - q_6
+let held_q_n = q_n_6 - q_n_3
+let open_swing = open_q lt open_q_n ? open_q : open_q_n
+let held_swing = held_q lt held_q_n ? held_q : held_q_n
+let swing_mv = 1000 * (open_swing lt held_swing ? open_swing : held_swing)
+let clock_swing_mv = 1000 * (clk_high - clk_low)
+meas tran tail_1 find tail_m at=1.95n
+meas tran tail_2 find tail_m at=3.95n
+meas tran tail_3 find tail_m at=5.95n
+meas tran tail_4 find tail_m at=7.95n
+meas tran tail_5 find tail_m at=9.95n
+meas tran tail_6 find tail_m at=11.95n
+meas tran data_1 find sample_m at=1.95n
+meas tran data_2 find hold_m at=3.95n
+meas tran data_3 find hold_m at=5.95n
+meas tran data_4 find sample_n_m at=7.95n
+meas tran data_5 find hold_n_m at=9.95n
+meas tran data_6 find hold_n_m at=11.95n
+meas tran steer_1 find clk_share at=1.95n
+meas tran steer_2 find clk_n_share at=3.95n
+meas tran steer_3 find clk_n_share at=5.95n
+meas tran steer_4 find clk_share at=7.95n
+meas tran steer_5 find clk_n_share at=9.95n
+meas tran steer_6 find clk_n_share at=11.95n
+meas tran latch_supply avg i(vdut) from=1n to=12n
+meas tran clock_supply avg i(vclk_supply) from=1n to=12n
+meas tran unit_supply avg i(vref) from=1n to=12n
+let tail_margin_mv = 1000 * min(min(min(tail_1, tail_2), min(tail_3, tail_4)), min(tail_5, tail_6))
+let data_margin_mv = 1000 * min(min(min(data_1, data_2), min(data_3, data_4)), min(data_5, data_6))
+let steer_pct = 100 * min(min(min(steer_1, steer_2), min(steer_3, steer_4)), min(steer_5, steer_6))
+let latch_units = latch_supply / unit_supply
+let clock_units = clock_supply / unit_supply
+let unit_ua = -1e6 * unit_supply
+print swing_mv clock_swing_mv tail_margin_mv data_margin_mv steer_pct latch_units clock_units unit_ua
+.endc
+.end
+"""
+
+DIVIDER = """divide-by-2 trial at one clock rate
+{header}{cells}
+.param freq={freq}
+Vdd vdd 0 {{vdd}}
+Vclk_supply vdd_clk 0 {{vdd}}
+Xbias vrfp vrfn vdd 0 cml_bias
+{tail}
+Vdiv div_in 0 pulse({{vdd - vdd/4}} {{vdd}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
+Vdiv_n div_in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
+{clock}
+Xmaster q_n q clk_n clk m m_n vrfp {gate} vdd 0 probe_latch
+Xslave m m_n clk clk_n q q_n vrfp {gate} vdd 0 {slave}
+Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
+Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
+Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
+Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
+.ic v(q)={{vdd}} v(q_n)={{vdd - vdd/4}}
+.nodeset v(m)={{vdd - vdd/4}} v(m_n)={{vdd}}
+
+.control
+set num_threads=1
+tran 1p {stop} 0 {step}
+let difference = v(q) - v(q_n)
+let divides = 1
+let sample_at = {first}
+meas tran previous find difference at=$&sample_at
+meas tran settled find difference at=0.09n
+let settled = abs(settled) / 3
+if abs(previous) lt settled
+  let divides = 0
+end
+repeat 7
+  let sample_at = sample_at + {period}
+  meas tran next find difference at=$&sample_at
+  if previous * next ge 0
+    let divides = 0
+  end
+  if abs(next) lt settled
+    let divides = 0
+  end
+  let previous = next
+end
+print divides
+.endc
+.end
+"""
+
+
+def run(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=900)
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M):
+        figures[name] = float(value)
+    return figures
+
+
+def fill(template, c, corner, seed=None, **extra):
+    gate, tail = tail_gate(c)
+    source, source_n = ("clk_in", "clk_in_n") if template is LEVELS else ("div_in", "div_in_n")
+    return template.format(
+        header=header(corner, seed), cells=cells(c), tail=tail, gate=gate,
+        clock=clock_drive(c, source, source_n, "clk", "clk_n"),
+        slave="probe_slave" if "slave" in c else "probe_latch",
+        finger=c["finger"], tail_m=c["tail"], clock_m=c["clock"], sample_m=c["sample"], hold_m=c["hold"],
+        **extra,
+    )
+
+
+def divide_rate(c, corner, folder):
+    low, high, passed = LOW_GHZ, HIGH_GHZ, 0
+    trials = []
+    for step in range(STEPS):
+        trial = (low + high) / 2
+        hz = trial * 1e9
+        deck = fill(DIVIDER, c, corner, freq=f"{hz:.6g}", stop=f"{0.1e-9 + 12 / hz:.6g}",
+                    step=f"{1 / hz / 25:.6g}", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
+        figures = run(deck, folder / f"divide_{step}")
+        if "divides" not in figures:
+            raise RuntimeError(f"{folder}/divide_{step}: no verdict")
+        trials.append((round(trial, 4), int(figures["divides"])))
+        if figures["divides"]:
+            low, passed = trial, passed + 1
+        else:
+            high = trial
+    return (low if passed else 0.0), trials
+
+
+def probe(name, corner, samples):
+    c = CANDIDATES[name]
+    folder = ROOT / "build/study/clock_drive" / name / corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    levels = run(fill(LEVELS, c, corner), folder / "levels")
+    rate, trials = divide_rate(c, corner, folder)
+    result = {"candidate": name, "corner": corner, "divide_ghz": round(rate, 3)}
+    for key in ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv", "steer_pct", "unit_ua"):
+        result[key] = round(levels.get(key, float("nan")), 2)
+    result["dff_units"] = round(2 * levels.get("latch_units", float("nan")) + levels.get("clock_units", 0) * (c["drive"] == "buffer"), 3)
+    if samples:
+        swings = []
+        for seed in range(1, samples + 1):
+            figures = run(fill(LEVELS, c, corner, seed=seed), folder / f"sample_{seed}")
+            swings.append(figures.get("swing_mv", float("nan")))
+        result["mismatch_least_mv"] = round(min(swings), 2)
+        result["mismatch_seed"] = swings.index(min(swings)) + 1
+    result["trials"] = trials
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("candidates", nargs="*")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--list", action="store_true")
+    args = parser.parse_args()
+    if args.list:
+        for name, c in CANDIDATES.items():
+            print(name, c)
+        return 0
+    unknown = [n for n in args.candidates if n not in CANDIDATES]
+    if unknown or not args.candidates:
+        parser.error(f"unknown candidates {unknown}" if unknown else "name a candidate")
+    corners = args.corner or ["slow"]
+    jobs = [(n, c) for n in args.candidates for c in corners]
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        for result in pool.map(probe, *zip(*jobs), [args.samples] * len(jobs)):
+            print(" ".join(f"{k}={v}" for k, v in result.items()), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
