@@ -97,6 +97,14 @@ CANDIDATES = {
     "e224_32w": candidate(sample=2, hold=2, clock=4, drive="level", tail=32, buffer=dict(BUFFER, load=(1.2, 0.26, 2))),
     "c224_32": candidate(sample=2, hold=2, clock=4, drive="shift", tail=32),
     "c114_32": candidate(sample=1, hold=1, clock=4, drive="shift", tail=32),
+    # the built flip-flop at commit d0fa6d3's successor, in parts extracted
+    "x_latch": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), extracted=("latch",)),
+    "x_clock": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), extracted=("clock",)),
+    "x_both": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), extracted=("latch", "clock")),
+    "x_dff": candidate(drive="data", extracted=("dff",)),
+    # four flip-flops on one clock net driven by one cml_buf_x1, as in div10
+    "a444_four": candidate(neighbours=3),
+    "b334_w6_four": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), neighbours=3),
     "d_slave2": candidate(slave=dict(sample=8, hold=8, clock=8, tail=8, load=(0.84, 0.26, 4))),
     "d_slave2_levels": candidate(sample=8, hold=8, clock=8, tail=8, load=(0.84, 0.26, 4)),
     "d_both2": candidate(tail=8, load=(0.84, 0.26, 4)),
@@ -134,7 +142,19 @@ def nmos(name, drain, gate, source, width, length, fingers):
 
 def cells(c):
     """The latch cores and the clock buffer of candidate c."""
-    text = latch_cell("probe_latch", c)
+    text = ""
+    for part in ("latch", "clock", "dff"):
+        if part in c.get("extracted", ()):
+            text += f".include {ROOT}/build/extracted/{EXTRACTED[part]}.spice\n"
+    if "latch" in c.get("extracted", ()):
+        text += ".subckt probe_latch D D_N CLK CLK_N Q Q_N VRFP TG VDD VSS\n"
+        text += "Xcell D D_N CLK CLK_N Q Q_N VRFP TG VDD VSS cml_latch\n.ends probe_latch\n"
+    else:
+        text += latch_cell("probe_latch", c)
+    if "clock" in c.get("extracted", ()):
+        text += ".subckt probe_clock A A_N Y Y_N VRFP VRFN VDD VSS\n"
+        text += "Xcell A A_N Y Y_N VRFP VRFN VDD VSS cml_clkbuf\n.ends probe_clock\n"
+        return text
     if "slave" in c:
         text += latch_cell("probe_slave", dict(c, **c["slave"]))
     if c["drive"] == "level":
@@ -163,6 +183,10 @@ def cells(c):
             ".ends probe_clock",
         ]) + "\n"
     return text
+
+
+# extracted netlists of the built cells, from slicecount lvs
+EXTRACTED = {"latch": "cml_latch", "clock": "cml_clkbuf", "dff": "cml_dff"}
 
 
 def latch_cell(name, c):
@@ -335,14 +359,13 @@ Xbias vrfp vrfn vdd 0 cml_bias
 Vdiv div_in 0 pulse({{vdd - vdd/4}} {{vdd}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
 Vdiv_n div_in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
 {clock}
-Xmaster q_n q clk_n clk m m_n vrfp {gate} vdd 0 probe_latch
-Xslave m m_n clk clk_n q q_n vrfp {gate} vdd 0 {slave}
+{flop}
 Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
 Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 .ic v(q)={{vdd}} v(q_n)={{vdd - vdd/4}}
-.nodeset v(m)={{vdd - vdd/4}} v(m_n)={{vdd}}
+.nodeset v({m})={{vdd - vdd/4}} v({m}_n)={{vdd}}
 
 .control
 set num_threads=1
@@ -393,10 +416,34 @@ def fill(template, c, corner, seed=None, **extra):
     return template.format(
         header=header(corner, seed), cells=cells(c), tail=tail, gate=gate,
         clock=clock_drive(c, source, source_n, "clk", "clk_n"),
-        slave="probe_slave" if "slave" in c else "probe_latch",
+        flop=flop(c), m="xflop.m" if "dff" in c.get("extracted", ()) else "m",
         finger=c["finger"], tail_m=c["tail"], clock_m=c["clock"], sample_m=c["sample"], hold_m=c["hold"],
         **extra,
     )
+
+
+def flop(c):
+    if "dff" in c.get("extracted", ()):
+        return "Xflop q_n q clk_out clk_out_n q q_n vrfp vrfn vdd 0 cml_dff"
+    slave = "probe_slave" if "slave" in c else "probe_latch"
+    gate = tail_gate(c)[0]
+    lines = [
+        f"Xmaster q_n q clk_n clk m m_n vrfp {gate} vdd 0 probe_latch",
+        f"Xslave m m_n clk clk_n q q_n vrfp {gate} vdd 0 {slave}",
+    ]
+    # more flip-flops on the same clock, as in a counter, their data held still
+    for other in range(c.get("neighbours", 0)):
+        clock, clock_n = ("clk", "clk_n")
+        if c["drive"] == "buffer":
+            lines.append(f"Xbuffer{other} clk_out clk_out_n own{other} own{other}_n vrfp vrfn vdd_clk 0 probe_clock")
+            clock, clock_n = f"own{other}", f"own{other}_n"
+        lines += [
+            f"Xmaster{other} vdd still {clock_n} {clock} m{other} m{other}_n vrfp {gate} vdd 0 probe_latch",
+            f"Xslave{other} m{other} m{other}_n {clock} {clock_n} q{other} q{other}_n vrfp {gate} vdd 0 {slave}",
+        ]
+    if c.get("neighbours"):
+        lines.append("Vstill still 0 {vdd - vdd/4}")
+    return "\n".join(lines)
 
 
 def divide_rate(c, corner, folder):
@@ -423,7 +470,7 @@ def probe(name, corner, samples):
     folder = ROOT / "build/study/clock_drive" / name / corner
     if folder.exists():
         shutil.rmtree(folder)
-    levels = run(fill(LEVELS, c, corner), folder / "levels")
+    levels = {} if c.get("extracted") else run(fill(LEVELS, c, corner), folder / "levels")
     rate, trials = divide_rate(c, corner, folder)
     result = {"candidate": name, "corner": corner, "divide_ghz": round(rate, 3)}
     for key in ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv", "steer_pct", "unit_ua"):
