@@ -1,4 +1,4 @@
-CELLS := cml_bias cml_buf_x1 cml_latch cml_dff cml2cmos
+CELLS := cml_bias cml_buf_x1 cml_clkbuf cml_latch cml_dff cml2cmos
 SLICECOUNT := target/release/slicecount
 CONFIG := signoff/cml.toml
 VENV := build/venv

@@ -4,6 +4,7 @@ cml_dff swing at both clock levels, clock-to-output delay and divide-by-2 rate, 
 .lib cornerRES.lib res_typ
 .include ../cells/cml_bias.spice
 .include ../cells/cml_buf_x1.spice
+.include ../cells/cml_clkbuf.spice
 .include ../cells/cml_latch.spice
 .include ../cells/cml_dff.spice
 .param vdd=1.2
@@ -74,21 +75,21 @@ let delay_rise = q_rise - clock_rise
 let delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
 print delay_ps
 
-* divide-by-2 rate by bisection between 0.34 / t_d and 0.46 / t_d, four steps, with the swing
+* divide-by-2 rate by bisection between 0.66 / t_d and 0.98 / t_d, five steps, with the swing
 * circuit held still: a trial passes when Q - Q_N changes sign between each two of eight rising
 * clock edges after the fourth and stands at least a third of the DC swing from zero before each
 setplot const
 let settled = tran1.swing / 3
-let low_ghz = 340 / tran1.delay_ps
-let high_ghz = 460 / tran1.delay_ps
-let toggle_step_ghz = (high_ghz - low_ghz) / 16
+let low_ghz = 660 / tran1.delay_ps
+let high_ghz = 980 / tran1.delay_ps
+let toggle_step_ghz = (high_ghz - low_ghz) / 32
 print toggle_step_ghz
 let passed = 0
 * a delay that is not positive leaves no bracket to search
 if tran1.delay_ps gt 0
   alterparam sequence = 0
   alterparam divide = 1
-  repeat 4
+  repeat 5
     setplot const
     let trial_ghz = (low_ghz + high_ghz) / 2
     let trial_hz = 1e9 * trial_ghz

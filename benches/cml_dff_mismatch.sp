@@ -4,6 +4,7 @@ cml_dff swing at both clock levels under mismatch, driven by cml_buf_x1 and load
 .lib cornerRES.lib res_typ_mismatch
 .include ../cells/cml_bias.spice
 .include ../cells/cml_buf_x1.spice
+.include ../cells/cml_clkbuf.spice
 .include ../cells/cml_latch.spice
 .include ../cells/cml_dff.spice
 .param vdd=1.2

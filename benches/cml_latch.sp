@@ -1,9 +1,10 @@
-cml_latch swing, stack margins and clock steering, driven by cml_buf_x1 and loaded by four
+cml_latch swing, stack margins and clock steering, clocked by cml_clkbuf, driven by cml_buf_x1 and loaded by four
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../cells/cml_bias.spice
 .include ../cells/cml_buf_x1.spice
+.include ../cells/cml_clkbuf.spice
 .include ../cells/cml_latch.spice
 .param vdd=1.2
 
@@ -20,7 +21,7 @@ Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
 Bd_n d_in_n 0 V = {vdd} - {vdd}/4 * v(d_sel)
-Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
+Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_clkbuf
 Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
 Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut vss_dut cml_latch
 Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
@@ -45,10 +46,10 @@ Vc5 c5_d c_sample 0
 XC5 c5_d c_clk c_tail 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
 Vc6 c6_d c_hold 0
 XC6 c6_d c_clk_n c_tail 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
-XC1 c_q_n c_d c_sample 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
-XC2 c_q c_d_n c_sample 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
-XC3 c_q_n c_q c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
-XC4 c_q c_q_n c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=4 mm_ok=0
+XC1 c_q_n c_d c_sample 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=3 mm_ok=0
+XC2 c_q c_d_n c_sample 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=3 mm_ok=0
+XC3 c_q_n c_q c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=3 mm_ok=0
+XC4 c_q c_q_n c_hold 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 m=3 mm_ok=0
 
 * the latch starts open with Q at 1
 .nodeset v(q)={vdd} v(q_n)={vdd - vdd/4}

@@ -1,9 +1,10 @@
-cml_latch swing under mismatch, driven by cml_buf_x1 and loaded by four, all sampled
+cml_latch swing under mismatch, clocked by cml_clkbuf, driven by cml_buf_x1 and loaded by four, all sampled
 
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .include ../cells/cml_bias.spice
 .include ../cells/cml_buf_x1.spice
+.include ../cells/cml_clkbuf.spice
 .include ../cells/cml_latch.spice
 .param vdd=1.2
 
@@ -21,7 +22,7 @@ Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
 Bd_n d_in_n 0 V = {vdd} - {vdd}/4 * v(d_sel)
-Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
+Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_clkbuf
 Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
 Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut vss_dut cml_latch
 Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1

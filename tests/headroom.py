@@ -5,7 +5,7 @@ import extracted
 from handcheck import HandCheckError, run_deck
 
 CORNER = "slow"
-CELLS = ("cml_bias", "cml_buf_x1", "cml_latch")
+CELLS = ("cml_bias", "cml_buf_x1", "cml_clkbuf", "cml_latch")
 
 # hand figure against simulated figure, in volts
 AGREEMENT = 0.020
@@ -43,6 +43,7 @@ MARGINS = ("tail_margin", "clock_margin", "data_margin")
 OPERATING = """cml_latch stack levels in six input states
 {header}.include cml_bias.spice
 .include cml_buf_x1.spice
+.include cml_clkbuf.spice
 .include cml_latch.spice
 
 Vdd vdd 0 {{vdd}}
@@ -56,7 +57,7 @@ Bclk clk_in 0 V = {{vdd}} - {{vdd}}/4 + {{vdd}}/4 * v(clk_sel)
 Bclk_n clk_in_n 0 V = {{vdd}} - {{vdd}}/4 * v(clk_sel)
 Bd d_in 0 V = {{vdd}} - {{vdd}}/4 + {{vdd}}/4 * v(d_sel)
 Bd_n d_in_n 0 V = {{vdd}} - {{vdd}}/4 * v(d_sel)
-Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
+Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_clkbuf
 Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
 Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut vss_dut cml_latch
 Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1

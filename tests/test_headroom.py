@@ -18,21 +18,24 @@ CASES = os.path.join(handcheck.ROOT, "tests", "cases")
 SQUARE_LAW_VDSAT = "the square law puts VDSAT at VGS - VT, where PSP's vdss lies near (VGS - VT)/n"
 CLOCK_VDSAT = "the clock device's square-law VDSAT leaves out the slope factor n"
 DIODE_FIT = "the pair size is fitted diode-connected, where DIBL gives it a lower threshold than at its own VDS"
-OFF_SIDE = "the hand levels leave out the current of the off side, which the load turns into a rise of the low level"
+BOTH_ENDS = "the hand sample level is high by the diode-connected fit while the hand low output is low"
 MISSES = {
+    ("transparent", "source"): DIODE_FIT,
     ("transparent", "vdsat_tail"): SQUARE_LAW_VDSAT,
     ("transparent", "vdsat_clock"): CLOCK_VDSAT,
     ("transparent", "clock_margin"): CLOCK_VDSAT,
+    ("transparent", "data_margin"): BOTH_ENDS,
     ("transparent", "headroom"): CLOCK_VDSAT,
-    ("holding, D equal to Q", "source"): DIODE_FIT,
-    ("holding, D equal to Q", "tail"): DIODE_FIT,
-    ("holding, D equal to Q", "vdsat_tail"): SQUARE_LAW_VDSAT,
-    ("holding, D opposite Q", "low"): OFF_SIDE,
-    ("holding, D opposite Q", "source"): DIODE_FIT,
-    ("holding, D opposite Q", "tail"): DIODE_FIT,
-    ("holding, D opposite Q", "vdsat_tail"): SQUARE_LAW_VDSAT,
-    ("holding, D opposite Q", "data_margin"): OFF_SIDE,
 }
+for kind in ("holding, D equal to Q", "holding, D opposite Q"):
+    MISSES.update({
+        (kind, "source"): DIODE_FIT,
+        (kind, "tail"): DIODE_FIT,
+        (kind, "vdsat_tail"): SQUARE_LAW_VDSAT,
+        (kind, "vdsat_clock"): CLOCK_VDSAT,
+        (kind, "clock_margin"): CLOCK_VDSAT,
+        (kind, "headroom"): CLOCK_VDSAT,
+    })
 COMPARED = [
     pytest.param(kind, level, marks=pytest.mark.xfail(reason=MISSES[kind, level], strict=True)) if (kind, level) in MISSES else (kind, level)
     for kind in KINDS for level in LEVELS
@@ -171,10 +174,10 @@ def replay(monkeypatch):
 def test_replayed_run_gives_its_levels(replay):
     replay("headroom_operating.txt", "headroom_devices.txt")
     point = headroom.operating_point()
-    assert worst_of(point["simulated"], "tail_margin") == (1, pytest.approx(0.0896, abs=1e-4))
-    assert point["simulated"][2]["source"] == pytest.approx(0.4432, abs=1e-4)
+    assert worst_of(point["simulated"], "tail_margin") == (4, pytest.approx(0.0676, abs=1e-4))
+    assert point["simulated"][2]["source"] == pytest.approx(0.4204, abs=1e-4)
     assert point["names"][3]["data"] == "XM3"
-    assert point["models"]["sample"].threshold == pytest.approx(0.3875, abs=1e-4)
+    assert point["models"]["sample"].threshold == pytest.approx(0.3958, abs=1e-4)
 
 
 @pytest.mark.parametrize("operating, devices", [

@@ -8,7 +8,7 @@ from manifest import ManifestError, compare
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-CELLS = ["cml_bias", "cml_buf_x1", "cml_latch", "cml_dff", "cml2cmos"]
+CELLS = ["cml_bias", "cml_buf_x1", "cml_clkbuf", "cml_latch", "cml_dff", "cml2cmos"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -5,19 +5,22 @@ import signoff_results
 from handcheck import TOLERANCE, HandCheckError, run_deck, within
 
 CORNER = "typ"
-CELLS = ("cml_bias", "cml_buf_x1", "cml_latch")
+CELLS = ("cml_bias", "cml_buf_x1", "cml_clkbuf", "cml_latch")
 
 DELAY = """cml_latch transparent delay with CLK held high, loaded as in cml_dff
 {header}.include cml_bias.spice
 .include cml_buf_x1.spice
+.include cml_clkbuf.spice
 .include cml_latch.spice
 .param freq=500meg edge=20p
 
 Vdd vdd 0 {{vdd}}
 Xbias vrfp vrfn vdd 0 cml_bias
 
-Vclk clk 0 {{vdd}}
-Vclk_n clk_n 0 {{vdd - vdd/4}}
+* clock levels from the flip-flop's clock buffer, its input held at 1
+Vclk_in clk_in 0 {{vdd}}
+Vclk_in_n clk_in_n 0 {{vdd - vdd/4}}
+Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_clkbuf
 Vin in 0 pulse({{vdd - vdd/4}} {{vdd}} 0.5n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
 Vin_n in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 0.5n {{edge}} {{edge}} {{0.5/freq - edge}} {{1/freq}})
 Xdata in in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
@@ -64,7 +67,7 @@ def rate_from_delay(delay):
 
 def measured_rate():
     """The divide-by-2 rate of cml_dff at typ from signoff's last run, in hertz."""
-    rate = signoff_results.bench_figure("dff_toggle", CORNER, "GHz", ("cml_bias", "cml_buf_x1", "cml_latch", "cml_dff"), "cml_dff")
+    rate = signoff_results.bench_figure("dff_toggle", CORNER, "GHz", ("cml_bias", "cml_buf_x1", "cml_clkbuf", "cml_latch", "cml_dff"), "cml_dff")
     if not rate > 0:
         raise HandCheckError(f"signoff gives cml_dff a divide-by-2 rate of {rate} GHz")
     return 1e9 * rate

@@ -20,6 +20,10 @@ pub struct Sizes {
 /// Two fingers a side in the pair and the loads, four in the tail.
 pub const X1: Sizes = Sizes { pair_w: 600, pair_l: 130, tail_w: 2000, tail_l: 1000, load_w: 800, load_l: 260 };
 
+/// The flip-flop's clock buffer: the loads narrower than the pair's, so that the clock swings about
+/// VDD/2 and the clock pair it drives steers the whole tail.
+pub const CLOCK: Sizes = Sizes { load_w: 600, ..X1 };
+
 pub const STEPS: i64 = 13;
 
 /// Metal2 tracks of the pins.
@@ -114,6 +118,16 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     }
     let gate = load.gate_metal_of("VRFP");
     to_track(&mut cell, gate.cx(), gate.cy(), VRFP_TRACK, true);
+
+    // a narrow load's drain column falls short of the Metal1 area, so it is widened
+    for i in [1, 3] {
+        let column = load.sd_metal(i);
+        let least = (M1_D.value + column.height() - 1) / column.height();
+        if column.width() < least {
+            let grow = (least - column.width() + 2 * GRID.value - 1) / (2 * GRID.value) * GRID.value;
+            cell.rect(METAL1, column.grow_xy(grow, 0));
+        }
+    }
 
     // outputs: Via1 on the pair's drain, Metal2 up its track to the load's drain
     let low = pair.activ().cy();

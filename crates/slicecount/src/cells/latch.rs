@@ -56,10 +56,14 @@ pub fn ports() -> Vec<Port> {
     ]
 }
 
-/// Four fingers of the pair size on `first`, then four on `second`.
-fn halves(first: &'static str, second: &'static str) -> Vec<(i64, &'static str)> {
-    [first; 4].into_iter().chain([second; 4]).map(|net| (PAIR.1, net)).collect()
+/// `count` fingers of the pair size on `first`, then as many on `second`.
+fn halves(count: usize, first: &'static str, second: &'static str) -> Vec<(i64, &'static str)> {
+    std::iter::repeat(first).take(count).chain(std::iter::repeat(second).take(count)).map(|net| (PAIR.1, net)).collect()
 }
+
+/// Fingers a side of the clock pair, and of the sample and hold pairs, as in cells/cml_latch.spice.
+const CLOCK_FINGERS: usize = 4;
+const STACK_FINGERS: usize = 3;
 
 /// Every strip, placed. The bottom row holds the two halves of the tail with the clock strip
 /// between them; the top row, the sample and hold strips over them; the loads sit in the PMOS band.
@@ -71,12 +75,19 @@ struct Plan {
     loads: [Strip; 2],
 }
 
-/// Where the pin of a top-row gate run stands.
+/// Where the pin of a top-row gate run stands: over the source column inside the run nearest its
+/// middle, since the drain columns carry Metal2 up to the outputs.
 fn pin_x(strip: &Strip, first: usize, last: usize) -> i64 {
-    let middle = (first + last + 1) / 2;
+    let centre = (first + last + 1) as i64;
+    let middle = (first + 1..=last)
+        .filter(|&i| !OUTPUTS.contains(&strip.columns[i]))
+        .min_by_key(|&i| (2 * i as i64 - centre).abs())
+        .expect("a source column inside the run");
     let toward = if 2 * middle < strip.columns.len() - 1 { PIN_SHIFT } else { -PIN_SHIFT };
     strip.sd_x(middle) + toward
 }
+
+const OUTPUTS: [&str; 2] = ["Q", "Q_N"];
 
 /// The Metal2 track nearest `x`, the lower one of two as near.
 fn nearest_track(x: i64) -> i64 {
@@ -89,7 +100,7 @@ fn plan() -> Plan {
 
     let mut clock = Strip::new(PAIR.0, 0, NMOS_FLOOR, Side::Above).chain(
         &["tail", "sample", "tail", "sample", "tail", "hold", "tail", "hold", "tail"],
-        &halves("CLK", "CLK_N"),
+        &halves(CLOCK_FINGERS, "CLK", "CLK_N"),
     );
     // tail halves of two fingers, a bar to each finger, their contacts as near the Activ as Cnt.e
     // allows so that a 1.2 um strip fits over the bars
@@ -105,13 +116,15 @@ fn plan() -> Plan {
     // top row over the tail's bars; its own bars reach 50 nm into the NWell, so their contacts
     // too sit at Cnt.e, below the well
     let top_y = tails[0].bar(0, 0).y1 + GAT_B.value + GAT_C.value;
+    // odd finger counts put the outputs at the strip's ends, with one source column shared by
+    // both halves
     let mut sample = Strip::new(PAIR.0, 0, top_y, Side::Above).chain(
-        &["sample", "Q_N", "sample", "Q_N", "sample", "Q", "sample", "Q", "sample"],
-        &halves("D", "D_N"),
+        &["Q_N", "sample", "Q_N", "sample", "Q", "sample", "Q"],
+        &halves(STACK_FINGERS, "D", "D_N"),
     );
     let mut hold = Strip::new(PAIR.0, 0, top_y, Side::Above).chain(
-        &["hold", "Q_N", "hold", "Q_N", "hold", "Q", "hold", "Q", "hold"],
-        &halves("Q", "Q_N"),
+        &["Q_N", "hold", "Q_N", "hold", "Q", "hold", "Q"],
+        &halves(STACK_FINGERS, "Q", "Q_N"),
     );
     sample.bar_gap = CNT_E.value;
     hold.bar_gap = CNT_E.value;
@@ -134,12 +147,12 @@ fn plan() -> Plan {
     sample.x = m2_x(nearest_track(ideal + pin_offset)) - pin_offset;
     hold.x = sample.x + step;
 
-    // each load's drain straight over a sample drain of its net, whose Metal2 runs on up to it
-    let loads = [(3, "Q_N"), (7, "Q")].map(|(column, net)| {
-        assert_eq!(sample.columns[column], net);
+    // each load's drain straight over the outer drain of its net, whose Metal2 runs on up to it
+    let loads = [(&sample, 0, "Q_N"), (&hold, 6, "Q")].map(|(strip, column, net)| {
+        assert_eq!(strip.columns[column], net);
         let mut load = Strip::new(LOAD.0, 0, PMOS_CEILING - LOAD.0, Side::Below)
             .chain(&["VDD", net, "VDD"], &[(LOAD.1, "VRFP"); 2]);
-        load.x = sample.sd_x(column) - (load.sd_x(1) - load.x);
+        load.x = strip.sd_x(column) - (load.sd_x(1) - load.x);
         load
     });
     assert!(loads[0].activ().x1 + ACT_B.value <= loads[1].x);
@@ -175,10 +188,11 @@ pub fn layout(name: &str) -> Cell {
             to_track(&mut cell, gate.cx(), gate.cy(), VRFN_TRACK, true);
         }
     }
-    for load in &loads {
+    // each VRFP via outward of its load, away from the pins over the strips
+    for (load, outward) in loads.iter().zip([-1, 1]) {
         let gate = load.gate_metal_of("VRFP");
-        let x = load.sd_x(1) + VRFP_REACH;
-        cell.rect(METAL1, Rect::new(gate.x0, gate.y0, x, gate.y1));
+        let x = load.sd_x(1) + outward * VRFP_REACH;
+        cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
         to_track(&mut cell, x, gate.cy(), VRFP_TRACK, true);
     }
 
@@ -370,10 +384,16 @@ mod tests {
             ("VRFN", TAIL),
             ("VRFP", LOAD),
         ];
+        let mut total = 0;
         for (gate, (width, length)) in groups {
+            let count = match gate {
+                "D" | "D_N" | "Q" | "Q_N" => STACK_FINGERS,
+                _ => 4,
+            };
             let on: Vec<_> = fingers.iter().filter(|f| f.2 == gate).collect();
-            assert_eq!(on, vec![&(width, length, gate); 4], "{gate}");
+            assert_eq!(on, vec![&(width, length, gate); count], "{gate}");
+            total += count;
         }
-        assert_eq!(fingers.len(), 4 * groups.len());
+        assert_eq!(fingers.len(), total);
     }
 }

@@ -44,7 +44,7 @@ pub fn pin_shape(cell: &Cell, port: &str) -> Rect {
         .1
 }
 
-pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1", "cml_latch", "cml_dff", "cml2cmos"];
+pub const NAMES: &[&str] = &["cml_bias", "cml_buf_x1", "cml_clkbuf", "cml_latch", "cml_dff", "cml2cmos"];
 
 pub fn build(name: &str) -> Option<Design> {
     match name {
@@ -55,10 +55,15 @@ pub fn build(name: &str) -> Option<Design> {
         "cml_buf_x1" => {
             Some(Design { cell: buf::layout(name, &buf::X1), placed: Vec::new(), ports: buf::ports(), site: None })
         }
+        "cml_clkbuf" => {
+            Some(Design { cell: buf::layout(name, &buf::CLOCK), placed: Vec::new(), ports: buf::ports(), site: None })
+        }
         "cml_latch" => Some(Design { cell: latch::layout(name), placed: Vec::new(), ports: latch::ports(), site: None }),
         "cml_dff" => {
+            let clock = buf::layout("cml_clkbuf", &buf::CLOCK);
             let latch = latch::layout("cml_latch");
-            Some(Design { cell: dff::layout(name, &latch), placed: vec![latch], ports: latch::ports(), site: None })
+            let cell = dff::layout(name, &clock, &latch);
+            Some(Design { cell, placed: vec![clock, latch], ports: latch::ports(), site: None })
         }
         "cml2cmos" => {
             Some(Design { cell: c2c::layout(name), placed: Vec::new(), ports: c2c::ports(), site: Some(c2c::SITE) })
