@@ -11,6 +11,8 @@ cml_dff swing at both clock levels, clock-to-output delay and divide-by-2 rate, 
 .param freq=1g sequence=1 divide=0
 
 Vdd vdd 0 {vdd}
+Vdut vdd_dut 0 {vdd}
+Vunit vdd_unit 0 {vdd}
 Xbias vrfp vrfn vdd 0 cml_bias
 
 * swing: four states with D opposite Q, each read 1.95 ns after its last input edge, as in the
@@ -23,8 +25,8 @@ Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
 Bd_n d_in_n 0 V = {vdd} - {vdd}/4 * v(d_sel)
 Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
 Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
-Xdut d d_n clk clk_n q q_n vrfp vrfn vdd 0 cml_dff
-Xload1 q q_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
+Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut 0 cml_dff
+Xload1 q q_n out1 out1_n vrfp vrfn vdd_unit 0 cml_buf_x1
 Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
@@ -64,6 +66,13 @@ let low_swing = low_q lt low_q_n ? low_q : low_q_n
 let swing = high_swing lt low_swing ? high_swing : low_swing
 let swing_mv = 1000 * swing
 print swing_mv
+
+* supply of the flip-flop, and in units of one cml_buf_x1's, that of the first load
+meas tran supply avg i(vdut) from=1n to=9n
+meas tran unit avg i(vunit) from=1n to=9n
+let supply_ua = -1e6 * supply
+let supply_units = supply / unit
+print supply_ua supply_units
 
 * clock to output on both edges of Q, from CLK crossing CLK_N to Q crossing Q_N
 meas tran clock_fall when v(clk)=v(clk_n) cross=1

@@ -116,6 +116,12 @@ meas tran steer_4 find clk_share at=7.95n
 meas tran steer_5 find clk_n_share at=9.95n
 meas tran steer_6 find clk_n_share at=11.95n
 meas tran tail avg i(vtail) from=1n to=12n
+
+* clock levels from cml_clkbuf, for the latch's port table
+meas tran clock_high find v(clk) at=1.95n
+meas tran clock_low find v(clk) at=3.95n
+let clock_high_mv = 1000 * clock_high
+let clock_swing_mv = 1000 * (clock_high - clock_low)
 meas tran supply avg i(vdut) from=1n to=12n
 
 let tails = vector(6)
@@ -155,6 +161,7 @@ let headroom_mv = least lt clock_margin_mv ? least : clock_margin_mv
 let tail_ua = 1e6 * tail
 let supply_ua = -1e6 * supply
 print swing_mv tail_margin_mv data_margin_mv clock_margin_mv steer_pct headroom_mv tail_ua supply_ua
+print clock_high_mv clock_swing_mv
 .endc
 
 .end
