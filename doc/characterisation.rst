@@ -165,24 +165,30 @@ The benches therefore follow these rules.
 bench        bracket                    steps     trial                    step bound
 ===========  =========================  ========  =======================  =====================
 cml_buf_x1   0.15 / t_d to 0.22 / t_d   5         4 periods, last 2        1/60 of a period
-cml_dff      0.34 / t_d to 0.46 / t_d   4         12 periods, 8 edges      1/25 of a period
+cml_dff      0.66 / t_d to 0.98 / t_d   5         12 periods, 8 edges      1/25 of a period
+kit_dff      1.2 to 4.4 GHz             6         12 periods, 8 edges      1/25 of a period
 cml2cmos     0.68 / t_d to 0.92 / t_d   5         10 periods, last 4       1/40 of a period
 ===========  =========================  ========  =======================  =====================
 
 For cml_buf_x1 and cml2cmos t_d is the cell's own delay, and for cml_dff it is the delay from CLK
-to Q. The brackets are centred on the products of the rates of the sign-off run at commit 60a6f64 with
-the delays that these benches measure: 0.18 for the buffer, 0.40 for the flip-flop and 0.79 to
-0.83 for the converter. The resolution of a search is its bracket's width over 2 to the power of
-its steps. Each bench prints it as ``toggle_step_ghz``, and the table gives it from the sign-off run
-at commit 46ed55f. A search in which no trial passes reports a rate of 0, so the
-row fails. One in which every trial passes reports the top of its bracket less one step, which is
-less than the rate.
+to Q, which includes the flip-flop's clock buffer. The brackets are centred on the products of the
+rates with the delays that these benches measure: 0.18 for the buffer and 0.79 to 0.83 for the
+converter in the sign-off run at commit 60a6f64, and 0.79 to 0.82 for the flip-flop with its clock
+buffer in the run at commit ee46fec. ``benches/kit_dff.sp`` searches the kit's sg13g2_dfrbp_1,
+which has no delay of ours to scale by, over a fixed bracket that holds its rates at both corners
+with room. The resolution of a search is its bracket's width over 2 to the power of its steps.
+Each bench prints it as ``toggle_step_ghz``, and the table gives it from the sign-off run at commit
+46ed55f for the buffer and the converter and at commit 9a30910 for the two flip-flops. A search in
+which no trial passes reports a rate of 0, so the row fails, and the kit's deck prints no rate at
+all. One in which every trial passes reports the top of its bracket less one step, which is less
+than the rate.
 
 =========================================  ==========  ==========
 resolution (GHz)                           typ         slow
 =========================================  ==========  ==========
 cml_buf_x1, toggle rate                    0.047       0.035
-cml_dff, divide-by-2 rate                  0.049       0.036
+cml_dff, divide-by-2 rate                  0.033       0.025
+sg13g2_dfrbp_1, divide-by-2 rate           0.050       0.050
 cml2cmos, toggle rate                      0.041       0.026
 =========================================  ==========  ==========
 

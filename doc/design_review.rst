@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P7, C1 to C4 for cml2cmos and its routed block, and T1 to T6 for the cut in simulation time). A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T6 for the cut in simulation time). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
      - buf_toggle is at least 2.5 GHz and dff_toggle at least 4 GHz, both by the two-thirds swing criterion. A gate's toggle rate is compared with 1 / (4 τ · atanh(2/3)), and 1 / (2 t_d) is kept for the divide-by-2 flip-flop alone.
-     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). Row dff_toggle, and tests/test_dff_toggle_hand.py, which compares the divide-by-2 rate of cml_dff at typ with 1 / (2 t_d) of its latch, 1.48 times the rate of the sign-off run at commit 46ed55f. dff_toggle misses its 4 GHz (row P5).
+     - Row buf_toggle, and tests/test_hand_check.py, which compares the buffer's toggle rate with 1 / (4 τ · atanh(2/3)) using R_L and C_L from the extracted netlist. That comparison holds at typ, with the hand rate 1.23 times the measured one (row P1). Row dff_toggle, and tests/test_dff_toggle_hand.py, which compares the divide-by-2 rate of cml_dff at typ with 1 / (2 t_d) of its latch. That was 1.48 times the rate of the sign-off run at commit 46ed55f, and with the clock from cml_clkbuf it is 1.69 times the rate of the run at commit 9a30910, outside the bound of 1.6, and listed as ``handcheck:dff_toggle``. dff_toggle misses its 4 GHz (row P5).
    * - 3
      - cml_pdly3 switched only its weight-1, 2 and 4 tails, so code 0 left no tail current, no swing and no delay. The monotonic row would fail a clean copy, and the code-bit fault could not turn a passing item into a failing one.
      - high
@@ -110,18 +110,33 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - P5
      - cml_dff divides by two only up to 2.6 GHz at typ and 1.9 GHz at slow, against the 4 GHz of dff_toggle. The latch's stack must keep its tail 50 mV out of saturation on a VRFN whose V_DSAT is 274 mV at slow, which asks for sample, hold and clock devices four times the buffer's pair. In schematic probes at slow with five cml_buf_x1 inputs on Q, each sizing tried that kept 50 mV of tail margin had a transparent delay of 142 ps or more. The fastest latch that still held its state with D opposite Q took 122 ps, and kept 38 mV of tail margin and a held swing of 221 mV. The clock pair's gates, 9.6 um on each clock net of the flip-flop, also slow the cml_buf_x1 that drives CLK.
      - high
-     - None within the latch. A tail of twice the W/L at the unit current has a V_DSAT of 219 mV at slow against 270 mV (a single device at ss, 125 C), which would let the stack's devices shrink, but it changes cml_bias's reference and every tail. A clock buffer of twice the current inside the flip-flop would answer the slow clock edges only. Listed as ``cml:spec:dff_toggle``.
-     - Row dff_toggle at typ and slow, and tests/test_dff_toggle_hand.py.
+     - The clock drive was studied (headroom page, rows H1 to H5). cml_dff now holds a cml_clkbuf whose clock swings about VDD/2, and the sample and hold pairs take three fingers. On the extracted netlists it divides at 2.69 GHz at typ and 1.94 GHz at slow, against 3.20 and 1.95 GHz of sg13g2_dfrbp_1 in the same run. Three attempts are recorded on the headroom page, and the row stays listed as ``cml:spec:dff_toggle``.
+     - Rows dff_toggle and dff_kit_toggle at typ and slow, the probes of ``studies/clock_drive.py`` on the headroom page, and tests/test_dff_toggle_hand.py.
    * - P6
      - The held swing of cml_latch spreads under mismatch mostly through the cml_buf_x1 that drives CLK. With every device of the latch at its nominal value, 16 mismatch samples of the schematics at slow kept a standard deviation of 16.7 mV, of which cml_bias gave 9.5 mV and the clock driver most of the rest. The leak through the off clock device grows steeply as the clock's swing shrinks.
      - medium
-     - The clock pair and the data devices are wide enough that the pair steers 96% of the tail at slow, and the loads are 5% wider than the buffer's, so that the held swing sits near the middle of the window at both corners.
+     - The latch's clock comes from cml_clkbuf, about VDD/2 below VDD at its low level, so the off clock device carries at most 0.2% of the tail. Over the 30 samples the latch's swing has a standard deviation of 10.6 and 11.5 mV at typ and slow, against 13.6 and 17.1 mV of the first latch, and its least is 284.7 and 275.6 mV.
      - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow, and row latch_steer.
    * - P7
      - A hold pair of 1.8 um a side or less loses the held state at slow when D turns against Q, because the current that leaks through the sample pair then outweighs the hold pair's regeneration. Schematic probes of such latches gave negative held swings.
      - high
-     - The hold pair is 4.8 um a side, as wide as the sample pair.
+     - The hold pair is 3.6 um a side, three fingers, as wide as the sample pair. With the clock from cml_clkbuf the sample pair leaks at most 0.2% of the tail while the latch holds.
      - Rows latch_swing and dff_swing, which take the held state with D opposite Q.
+   * - P8
+     - Extraction takes 22% of the divide-by-2 rate of the flip-flop with its own clock buffer at slow, 2.48 to 1.94 GHz, against 13% of the first flip-flop's, 2.25 to 1.95 GHz. With the built netlists put in one by one at slow, the latch's own wiring takes the schematic's 2.48 GHz to 2.25 GHz, the clock buffer's none, and the lines between the three tiles a further 0.2 GHz.
+     - medium
+     - None yet. The gain of the clock buffer over the first flip-flop, 10% on the schematics, is lost on the extracted netlists, and the two divide at the same rate at slow. A latch whose outputs run shorter would take it back in part.
+     - Row dff_toggle, and the probes x_latch, x_clock, x_both and x_dff on the headroom page.
+   * - P9
+     - Four of the first flip-flops sharing one clock net fail to divide at slow at every rate down to 1.04 GHz in schematic probes, since their clock pairs put 38.4 um of gate on each clock net of the cml_buf_x1 that drives them. A counter built from them needs a clock buffer per flip-flop or a stronger one.
+     - high
+     - cml_dff holds its own cml_clkbuf, so its clock input is one cml_buf_x1 pair. Four flip-flops on one cml_buf_x1 divide at 3.19 and 2.37 GHz in the same probes.
+     - The probes a444_four and b334_w6_four on the headroom page. div10's count bench, once div10 is built (pending ``div10:block``).
+   * - P10
+     - The delay from cml_dff's CLK to Q now includes its clock buffer, 304.3 ps at typ and 406.9 ps at slow against 151.8 and 208.5 ps of the first flip-flop.
+     - low
+     - None. The clock buffer's delay is the same in every flip-flop of a counter and does not enter the paths between them. It moves the outputs of div10 against its clock, which div10's Liberty will carry.
+     - The delay printed by ``benches/cml_dff.sp``, and div10's Liberty once div10 is built.
    * - C1
      - The tail of cml2cmos has its gate on VDD instead of VRFN, so its current follows process, temperature and supply. Toggling at 1 GHz into four sg13g2_inv_1 it draws 141.9 uA at typ and 84.0 uA at slow, and its static power is 101.9 uW with A at 1 and 139.8 uW with A at 0 at typ, because the tail runs in triode and its current follows the pair's common-source node.
      - low
@@ -247,3 +262,28 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - medium
      - None yet. The benches keep to the rules of the characterisation page, and the cells over the budget are listed as ``ci:cell_budget`` with their times.
      - ``.ci/spec_times`` in every CI run.
+   * - H1
+     - Two-finger stack devices at slow raise the data device's overdrive and the clock device's V_DS until the off clock device, at data levels, conducts. The steered share falls to 89 to 92% and the held swing with D opposite Q to 241 to 261 mV, which mismatch takes below 230 mV. A wider tail alone moves the rate from 2.09 to 2.11 GHz.
+     - high
+     - The clock drive is the lever. The flip-flop holds a cml_clkbuf whose clock falls about VDD/2, so the off clock device stays off with three-finger sample and hold pairs. The latch steers 99.87 and 99.79% at typ and slow, its held swing is 308.4 and 302.6 mV, and its least over 30 samples 284.7 and 275.6 mV. The probe table of the headroom page gives the steer and the held swing beside every rate. Narrowed stacks with the clock at data levels (a334, a333) steer 95.2 and 94.8% at slow, and their least swings over 30 samples are 192.9 and 181.5 mV.
+     - Rows latch_steer, latch_swing, latch_swing_mismatch and dff_swing_mismatch at typ and slow, and the probes of ``studies/clock_drive.py`` on the headroom page.
+   * - H2
+     - A lower VRFN raises the unit current through cml_bias's fixed reference resistor, from 58.8 uA to 74 to 79 uA at slow, VRFP falls below the amplifier's range and buf_swing passes 350 mV. The mirrors gated by VRFN shrink to a third.
+     - high
+     - No lower-V_DSAT tail was built, and VRFN, the reference and every mirror of cml_bias keep their sizes. The probe of a shifted clock on a tail of 32 fingers, biased by a replica of its own (c224_32), keeps -4.4 mV of tail margin at slow even with an ideal level shift, so the candidate was dropped before its bias was designed.
+     - Rows bias_swing, bias_vrfp_range and buf_swing at typ and slow, unchanged, and the probe c224_32 on the headroom page.
+   * - H3
+     - At the same area a lower-V_DSAT tail has about 1.8 times the g_m/I_D, which takes the tail's share of the swing spread at slow from 6.9 to 12.4 mV and the buffer's from 11.7 to 16.0 mV, and the expected least of 30 samples to 226.8 mV.
+     - high
+     - None needed. The unit tail keeps its 8/1 um and VRFN, since no lower-V_DSAT tail was built.
+     - Rows buf_swing_mismatch, latch_swing_mismatch and dff_swing_mismatch at typ and slow.
+   * - H4
+     - Flip-flops at 2 I_B put div10 at 28 tails, 2.24 mA at typ, and with cml_bias at least 2.55 mA against its 2.5 mA target.
+     - medium
+     - Each latch stays at I_B. The clock buffer in each flip-flop is one tail more, so cml_dff draws 3.02 I_B at typ, and four flip-flops hold 12 of div10's tails where the first held 8. div10's current target is to be restated for these flip-flops before div10 is built (pending ``review:div10_current``). The counter's clock then needs no cml_buf_x2, since one cml_buf_x1 drives the clock inputs of four flip-flops (row P9).
+     - Row dff_supply_current at typ and slow, and pending ``review:div10_current``.
+   * - H5
+     - A cap of 300 CPU seconds per MCML cell would take the whole sign-off budget for ten cells, with nothing left for div10, the converters' Liberty, div10_top, cmos_mod10, the abutment array or the faults.
+     - medium
+     - The cap is 150 CPU seconds per MCML cell at both corners, mismatch included (characterisation page), and CI prints each cell's time against it. The cells over it are listed as ``ci:cell_budget`` with their times. The kit's flip-flop is searched in a deck of its own, 8 to 9 s a corner, since in the flip-flop's deck its trials carried the held, extracted MCML circuits and cost about 170 s a corner.
+     - ``.ci/spec_times`` in every CI run, and tests/test_spec_times.py.

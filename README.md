@@ -57,6 +57,7 @@ LVS is signoff's. `slicecount lvs NAME` calls `signoff extract`, in which Magic 
 | flow/ | OpenROAD-flow-scripts designs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | the reference manual in reStructuredText |
+| studies/ | probe scripts of the design studies, whose runs the manual cites |
 | tests/ | pytest and cargo tests, with inputs in tests/cases, outside files in tests/fixtures and planted faults in tests/faults |
 
 Built files (GDS, extracted netlists, waveforms, routed results) stay in build/ and are not committed.
