@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""Schematic probes of the latch's clock drive at the signed-off corners.
-
-    python3 studies/clock_drive.py CANDIDATE [CANDIDATE ...] [--corner slow] [--samples 30]
-    python3 studies/clock_drive.py --list
-
-Each candidate is a flip-flop from two latch cores and, where it has one, its own clock buffer.
-Its figures are the latch bench's levels (swing, margins, steer), the supply current in units of
-one cml_buf_x1, the divide-by-2 rate from a bisection and, with --samples, the least mismatch swing.
-Runs go to build/study/clock_drive/CANDIDATE/CORNER, one folder per ngspice run.
-"""
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import shutil
@@ -158,31 +149,28 @@ def cells(c):
     if "slave" in c:
         text += latch_cell("probe_slave", dict(c, **c["slave"]))
     if c["drive"] == "level":
-        b = c["buffer"]
-        w, l, m = b["load"]
-        text += "\n".join([
-            ".subckt probe_level A A_N Y Y_N VRFP VRFN VDD VSS",
-            nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
-            nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
-            nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
-            f"XM4 Y_N VRFP top VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
-            f"XM5 Y VRFP top VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
-            "XM6 top VRFP VDD VDD sg13_lv_pmos w=0.8u l=0.26u ng=1 m=2",
-            ".ends probe_level",
-        ]) + "\n"
+        text += clock_buffer("probe_level", c["buffer"], shifted=True)
     if c["drive"] == "buffer":
-        b = c["buffer"]
-        w, l, m = b["load"]
-        text += "\n".join([
-            ".subckt probe_clock A A_N Y Y_N VRFP VRFN VDD VSS",
-            nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
-            nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
-            nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
-            f"XM4 Y_N VRFP VDD VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
-            f"XM5 Y VRFP VDD VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
-            ".ends probe_clock",
-        ]) + "\n"
+        text += clock_buffer("probe_clock", c["buffer"], shifted=False)
     return text
+
+
+def clock_buffer(name, b, shifted):
+    """A clock buffer of the pair and tail of cml_buf_x1; a shifted one hangs its loads under a
+    PMOS of the load's size, which drops them by about VDD/4."""
+    w, l, m = b["load"]
+    top = "top" if shifted else "VDD"
+    lines = [
+        f".subckt {name} A A_N Y Y_N VRFP VRFN VDD VSS",
+        nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
+        nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
+        nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
+        f"XM4 Y_N VRFP {top} VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+        f"XM5 Y VRFP {top} VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
+    ]
+    if shifted:
+        lines.append("XM6 top VRFP VDD VDD sg13_lv_pmos w=0.8u l=0.26u ng=1 m=2")
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
 
 
 # extracted netlists of the built cells, from slicecount lvs
@@ -396,7 +384,12 @@ print divides
 """
 
 
-def run(deck, folder):
+class StudyError(Exception):
+    pass
+
+
+def run(deck, folder, names):
+    """Runs one deck in its own folder and returns the figures it must print."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
@@ -404,10 +397,52 @@ def run(deck, folder):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=900)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
+    if done.returncode != 0:
+        raise StudyError(f"{folder}: ngspice exited with {done.returncode}")
+    try:
+        return read_figures(output, names)
+    except StudyError as error:
+        raise StudyError(f"{folder}: {error}") from None
+
+
+def read_figures(output, names):
+    """Each named figure as the last value printed under it; a missing or unreadable one fails."""
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", output, re.M))
     figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M):
-        figures[name] = float(value)
+    for name in names:
+        if name not in printed:
+            raise StudyError(f"no figure {name}")
+        try:
+            value = float(printed[name])
+        except ValueError:
+            raise StudyError(f"{name} reads {printed[name]!r}") from None
+        if not math.isfinite(value):
+            raise StudyError(f"{name} reads {printed[name]!r}")
+        figures[name] = value
     return figures
+
+
+def bisect(passes, low=LOW_GHZ, high=HIGH_GHZ, steps=STEPS):
+    """Highest passing rate by bisection, 0 where no trial passes, with every trial."""
+    passed, trials = 0, []
+    for _ in range(steps):
+        trial = (low + high) / 2
+        verdict = passes(trial)
+        trials.append((round(trial, 4), int(verdict)))
+        if verdict:
+            low, passed = trial, passed + 1
+        else:
+            high = trial
+    return (low if passed else 0.0), trials
+
+
+def least(values):
+    """The least value and its place, counted from 1."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise StudyError(f"no least of {values}")
+    place = min(range(len(values)), key=lambda i: values[i])
+    return values[place], place + 1
 
 
 def fill(template, c, corner, seed=None, **extra):
@@ -446,23 +481,20 @@ def flop(c):
     return "\n".join(lines)
 
 
+LEVEL_FIGURES = ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv", "steer_pct", "unit_ua",
+                 "latch_units", "clock_units")
+
+
 def divide_rate(c, corner, folder):
-    low, high, passed = LOW_GHZ, HIGH_GHZ, 0
-    trials = []
-    for step in range(STEPS):
-        trial = (low + high) / 2
+    count = iter(range(STEPS))
+
+    def passes(trial):
         hz = trial * 1e9
         deck = fill(DIVIDER, c, corner, freq=f"{hz:.6g}", stop=f"{0.1e-9 + 12 / hz:.6g}",
                     step=f"{1 / hz / 25:.6g}", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
-        figures = run(deck, folder / f"divide_{step}")
-        if "divides" not in figures:
-            raise RuntimeError(f"{folder}/divide_{step}: no verdict")
-        trials.append((round(trial, 4), int(figures["divides"])))
-        if figures["divides"]:
-            low, passed = trial, passed + 1
-        else:
-            high = trial
-    return (low if passed else 0.0), trials
+        return run(deck, folder / f"divide_{next(count)}", ["divides"])["divides"] > 0
+
+    return bisect(passes)
 
 
 def probe(name, corner, samples):
@@ -470,19 +502,21 @@ def probe(name, corner, samples):
     folder = ROOT / "build/study/clock_drive" / name / corner
     if folder.exists():
         shutil.rmtree(folder)
-    levels = {} if c.get("extracted") else run(fill(LEVELS, c, corner), folder / "levels")
     rate, trials = divide_rate(c, corner, folder)
     result = {"candidate": name, "corner": corner, "divide_ghz": round(rate, 3)}
-    for key in ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv", "steer_pct", "unit_ua"):
-        result[key] = round(levels.get(key, float("nan")), 2)
-    result["dff_units"] = round(2 * levels.get("latch_units", float("nan")) + levels.get("clock_units", 0) * (c["drive"] == "buffer"), 3)
+    # the level deck probes the schematic latch's inner nodes, which extracted cells name otherwise
+    if not c.get("extracted"):
+        levels = run(fill(LEVELS, c, corner), folder / "levels", LEVEL_FIGURES)
+        for key in LEVEL_FIGURES[:6]:
+            result[key] = round(levels[key], 2)
+        clock = levels["clock_units"] if c["drive"] == "buffer" else 0
+        result["dff_units"] = round(2 * levels["latch_units"] + clock, 3)
     if samples:
-        swings = []
-        for seed in range(1, samples + 1):
-            figures = run(fill(LEVELS, c, corner, seed=seed), folder / f"sample_{seed}")
-            swings.append(figures.get("swing_mv", float("nan")))
-        result["mismatch_least_mv"] = round(min(swings), 2)
-        result["mismatch_seed"] = swings.index(min(swings)) + 1
+        swings = [run(fill(LEVELS, c, corner, seed=seed), folder / f"sample_{seed}", ["swing_mv"])["swing_mv"]
+                  for seed in range(1, samples + 1)]
+        value, seed = least(swings)
+        result["mismatch_least_mv"] = round(value, 2)
+        result["mismatch_seed"] = seed
     result["trials"] = trials
     return result
 
