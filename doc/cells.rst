@@ -9,6 +9,12 @@ figures below come from ``signoff run signoff/cml.toml``, which simulates the be
 netlists that ``signoff extract`` writes. They were read from ``build/signoff/cml/spec/values.csv``
 of the run made at the commit that adds this page, unless a table names another run.
 
+An MCML signal is a pair, X and X_N, whose logic 1 puts X at VDD and X_N at VDD - VDD/4. Every MCML
+input and output of the library takes these levels, with one exception. cml_clkbuf's outputs and
+cml_latch's clock inputs swing from the same high level down to about VDD/2, so that the latch's
+clock pair steers its whole tail. cml_dff holds a cml_clkbuf, so its clock inputs take the MCML
+levels, and cml_latch used on its own needs a cml_clkbuf on CLK and CLK_N.
+
 cml_buf_x1
 ----------
 
