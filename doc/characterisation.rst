@@ -166,7 +166,7 @@ bench        bracket                    steps     trial                    step 
 ===========  =========================  ========  =======================  =====================
 cml_buf_x1   0.15 / t_d to 0.22 / t_d   5         4 periods, last 2        1/60 of a period
 cml_dff      0.66 / t_d to 0.98 / t_d   5         12 periods, 8 edges      1/25 of a period
-kit_dff      1.2 to 4.4 GHz             6         12 periods, 8 edges      1/25 of a period
+cml_dff_kit  1.2 to 4.4 GHz             6         12 periods, 8 edges      1/25 of a period
 cml2cmos     0.68 / t_d to 0.92 / t_d   5         10 periods, last 4       1/40 of a period
 ===========  =========================  ========  =======================  =====================
 
@@ -174,7 +174,7 @@ For cml_buf_x1 and cml2cmos t_d is the cell's own delay, and for cml_dff it is t
 to Q, which includes the flip-flop's clock buffer. The brackets are centred on the products of the
 rates with the delays that these benches measure: 0.18 for the buffer and 0.79 to 0.83 for the
 converter in the sign-off run at commit 60a6f64, and 0.79 to 0.82 for the flip-flop with its clock
-buffer in the run at commit ee46fec. ``benches/kit_dff.sp`` searches the kit's sg13g2_dfrbp_1,
+buffer in the run at commit ee46fec. ``benches/cml_dff_kit.sp`` searches the kit's sg13g2_dfrbp_1,
 which has no delay of ours to scale by, over a fixed bracket that holds its rates at both corners
 with room. The resolution of a search is its bracket's width over 2 to the power of its steps.
 Each bench prints it as ``toggle_step_ghz``, and the table gives it from the sign-off run at commit
