@@ -33,6 +33,10 @@ Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 * the operating point holds Q at 1, and the latch keeps that state once the transient frees it
 .ic v(q)={vdd} v(q_n)={vdd - vdd/4}
 
+* the trapezoidal steps of one sample collapsed after an edge of the clock buffer; a slight
+* damping of the trapezoidal rule keeps them, where Gear's method at this step moved the levels
+.option xmu=0.49
+
 .control
 set num_threads=1
 tran 100p 9n 0 0.3n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T6 for the cut in simulation time). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T7 for the cut in simulation time and the benches' numerics). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,11 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - medium
      - None yet. The benches keep to the rules of the characterisation page, and the cells over the budget are listed as ``ci:cell_budget`` with their times.
      - ``.ci/spec_times`` in every CI run.
+   * - T7
+     - In a CI run on a clean clone, one sample of ``benches/cml_dff_mismatch.sp`` at typ stopped with a timestep too small 0.12 ns after a rising edge of the flip-flop's clock buffer, and the spec check failed. The same deck had passed on the local netlists. signoff extract names the wire pieces of cml_bias differently on each run of the same layout (three runs, three netlists), so the simulator's path through a stiff edge can change from run to run.
+     - medium
+     - The two mismatch benches that carry cml_clkbuf damp the trapezoidal rule slightly (``.option xmu=0.49``). The sample then runs, and the 120 samples of both benches move by 0.58 mV at most against the undamped run. Gear's method at the same step bound was tried first and moved the latch's levels by up to 5.3 mV against a run at a 20 ps step, which the damped rule matches within 0.4 mV. The extraction's naming is listed as ``tool:extract_repeatable``.
+     - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow in every CI run.
    * - H1
      - Two-finger stack devices at slow raise the data device's overdrive and the clock device's V_DS until the off clock device, at data levels, conducts. The steered share falls to 89 to 92% and the held swing with D opposite Q to 241 to 261 mV, which mismatch takes below 230 mV. A wider tail alone moves the rate from 2.09 to 2.11 GHz.
      - high
