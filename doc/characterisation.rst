@@ -217,5 +217,12 @@ cml_dff     cml_dff, cml_dff_mismatch               62      397
 cml2cmos    cml2cmos, cml2cmos_mismatch             62      450
 ==========  ======================================  ======  ===========
 
+The latch and the flip-flop were rebuilt with the clock buffer after that run. In the clean-clone
+CI run at commit 222322f on eight cores, whose times run from each deck to its last log line while
+other runs share the cores, the MCML cells spent 354.5 s (cml_bias), 221.2 s (cml_buf_x1),
+273.8 s (cml_latch) and 751.4 s (cml_dff), of which the flip-flop's divider search took 378.3 s and
+the kit flip-flop's 15.3 s. cml_clkbuf has no bench of its own, since the latch and flip-flop
+benches measure it in place.
+
 cml2cmos is a row cell and has no budget of its own. The same five cells spent about 13,600 CPU
 seconds in ``make check`` at commit 60a6f64, against about 1,750 at commit 2332089 on two cores.
