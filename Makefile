@@ -14,6 +14,10 @@ CORNERS := typ slow
 # ngspice runs at once in char (default: one per core)
 CHAR_JOBS :=
 
+# MCML cells characterised for delay against load
+FANOUT := cml_buf_x1 cml_latch cml_dff
+FANOUT_CHAR := $(foreach cell,$(FANOUT),$(CORNERS:%=build/char/$(cell)/%.json))
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -22,10 +26,10 @@ LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/lib/$(cell)_%.lib))
 VERILOG := $(TIMED:%=build/verilog/%.v)
 SOURCES := Cargo.toml $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all setup cells lvs char abstracts routed views check test cargo-test pytest signoff clean
+.PHONY: all setup cells lvs char abstracts routed datasheet views check test cargo-test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: cells lvs abstracts routed
+all: cells lvs abstracts routed datasheet
 
 # apt packages and a check of the tools, once per build folder
 setup: $(SETUP)
@@ -41,7 +45,7 @@ $(SLICECOUNT): $(SOURCES) | $(SETUP)
 cells: $(GDS)
 abstracts: $(LEF) $(LIB) $(VERILOG)
 lvs: $(EXTRACTED)
-char: $(CHAR)
+char: $(CHAR) $(FANOUT_CHAR)
 
 build/gds/%.gds: $(SLICECOUNT)
 	$(SLICECOUNT) cell $*
@@ -55,6 +59,13 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice $(CONFIG)
 # one run writes both corners
 build/char/%/typ.json build/char/%/slow.json: build/extracted/%.spice char/%/edges.sp char/%/pins.sp $(SLICECOUNT)
 	$(call timed,char-$*) $(SLICECOUNT) char $* $(CORNERS:%=--corner %) $(if $(CHAR_JOBS),--jobs $(CHAR_JOBS))
+
+# one run writes both corners of a cell's delay against load
+define fanout_rule
+build/char/$(1)/typ.json build/char/$(1)/slow.json &: char/$(1)/fanout.sp $(EXTRACTED) $(SLICECOUNT)
+	$$(call timed,char-$(1)) $(SLICECOUNT) char $(1) $(CORNERS:%=--corner %) $$(if $$(CHAR_JOBS),--jobs $$(CHAR_JOBS))
+endef
+$(foreach cell,$(FANOUT),$(eval $(call fanout_rule,$(cell))))
 
 build/lib/%_typ.lib build/lib/%_slow.lib build/verilog/%.v: build/char/%/typ.json build/char/%/slow.json cells/%.v $(SLICECOUNT)
 	$(SLICECOUNT) abstract $*
@@ -105,8 +116,22 @@ cargo-test: $(SETUP)
 pytest: all $(VENV)/ok
 	$(call timed,pytest) $(PYTHON) -m pytest -q tests
 
-signoff: all
+# one sign-off run serves the data sheet, the hand checks and the verdict; it is stamped with the
+# tree it ran on, which the data sheet names
+SIGNOFF_TREE := build/signoff/cml/tree.txt
+SIGNOFF_INPUTS := $(GDS) $(EXTRACTED) $(LEF) $(LIB) $(VERILOG) $(FLOW_RESULTS)/6_final.gds \
+  $(wildcard benches/* cells/* signoff/* tests/faults/* views/*/*)
+
+signoff: $(SIGNOFF_TREE)
+
+$(SIGNOFF_TREE): $(SIGNOFF_INPUTS)
 	$(call timed,signoff) signoff run $(CONFIG)
+	git describe --always --dirty > $@
+
+datasheet: doc/datasheet.rst
+
+doc/datasheet.rst: $(SIGNOFF_TREE) $(FANOUT_CHAR) $(SLICECOUNT)
+	$(SLICECOUNT) datasheet
 
 clean:
 	rm -rf build target

@@ -134,6 +134,57 @@ since A and A_N are a legal pair that switches together, and it finds no arc mis
 ``make views`` copies both into ``views/``, and signoff's rebuilt check compares them with every
 build.
 
+Delay against load
+------------------
+
+``slicecount char`` gives the MCML cells the one figure that no bench of signoff prints, the delay
+at a fanout of one, two, four and eight cml_buf_x1 inputs, so that the data sheet can give delay
+against load as a line with a slope. Each fanout is one deck, ``char/NAME/fanout.sp``, with one
+rising and one falling edge from the operating point, the step bounded at 5 ps, and no search. The
+deck includes the extracted netlists of cml_bias, the cml_buf_x1 that drives the input and loads
+the output, and the cell with the cells it places. The delay runs from the crossing of the input
+pair to that of the output pair, and the slower edge is taken.
+
+==========  =======================  ====================================
+cell        arc                      stimulus
+==========  =======================  ====================================
+cml_buf_x1  A to Y                   the buffer bench's two edges
+cml_latch   D to Q while CLK is 1    CLK held at 1 through a cml_clkbuf
+cml_dff     CLK to Q                 D set 0.5 ns before each rise of CLK
+==========  =======================  ====================================
+
+The eight decks of a cell take 25 CPU seconds for cml_buf_x1, 51 s for cml_latch and 81 s for
+cml_dff at both corners, run one at a time at commit 6b0deed with the changes that add them. The
+FO4 point repeats a sign-off figure on the same netlists, and ``tests/test_char_fanout.py`` holds
+it within 5% of that figure. For the buffer the deck is the bench's own edge pair, and the flip-flop's
+bench reads its delay from its swing sequence, at a step bounded at 0.3 ns.
+
+==========================  ========  ========  ========  ========
+FO4 delay (ps)              typ       slow      typ       slow
+                            char      char      signoff   signoff
+==========================  ========  ========  ========  ========
+cml_buf_x1, A to Y          46.4      63.0      46.4      63.0
+cml_dff, CLK to Q           297.3     405.5     304.3     406.9
+==========================  ========  ========  ========  ========
+
+``slicecount datasheet`` writes the data sheet from ``build/signoff/cml/spec/values.csv``,
+``build/signoff/cml/report.json``, these results and the kit's Liberty, and names the tree of the
+sign-off run, which ``make`` records in ``build/signoff/cml/tree.txt`` after a run that ends in
+SIGNOFF PASS or OPEN. ``tests/test_supply_hand.py`` compares each cell's supply current at typ with
+the count of its tail units times the buffer's tail current: every NMOS on VRFN counts by its W/L
+against the unit tail's 8/1 um.
+
+===========  ===========  ==========  ==============  =====
+cell         tail units   hand (uA)   measured (uA)   ratio
+===========  ===========  ==========  ==============  =====
+cml_buf_x1   1            79.9        79.9            1.00
+cml_latch    1            79.9        81.6            1.02
+cml_dff      3            239.7       242.0           1.01
+cml_bias     11.875       948.7       1001.7          1.06
+===========  ===========  ==========  ==============  =====
+
+The measured figures come from the sign-off run at commit 9a30910.
+
 Spec benches
 ------------
 

@@ -194,6 +194,8 @@ pub fn fill(template: &str, values: &[(&str, String)]) -> Result<String, String>
 pub enum Point {
     Edges { slew: usize, load: usize },
     Pins,
+    /// A deck of the MCML cells' delay against load, by its place in `fanout::FANOUTS`.
+    Fanout { index: usize },
 }
 
 #[derive(Clone, Debug)]
@@ -491,6 +493,7 @@ pub fn characterise(cell: &Cell, corner: &Corner, netlist: &Path, folder: &Path,
                 pins_found = Some(pins(&f, corner.vdd, cell.low_share)?);
                 Ok(())
             }),
+            Point::Fanout { .. } => Err("a fanout deck among the Liberty decks".to_string()),
         };
         if let Err(e) = result {
             errors.push(format!("deck {}: {e}", deck.display()));

@@ -1,6 +1,8 @@
 mod cells;
 mod char;
+mod datasheet;
 mod devices;
+mod fanout;
 mod json;
 mod layers;
 mod lef;
@@ -58,6 +60,13 @@ enum Action {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Write the data sheet from the sign-off run, the char results and the kit's Liberty
+    Datasheet {
+        #[arg(long, default_value = "doc/datasheet.rst")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/signoff/cml")]
+        signoff: PathBuf,
+    },
     /// Sum the tail currents on every segment of a rail description and fail past the limit
     Rails { description: PathBuf },
     /// List the cells this build can draw
@@ -99,6 +108,10 @@ fn abstract_view(name: &str, out: &Path, lib_out: &Path, verilog_out: &Path) -> 
 
 /// Liberty for every locked corner and Verilog with specify, where the cell has char results.
 fn timing_views(name: &str, area_um2: f64, lib_out: &Path, verilog_out: &Path) -> Result<(), String> {
+    // the MCML cells' char results are delays against load, which no Liberty takes
+    if char::cell(name).is_err() {
+        return Ok(());
+    }
     let limits = Path::new(LIMITS);
     let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
     let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
@@ -170,7 +183,13 @@ fn lvs(name: &str, config: &Path) -> Result<(), String> {
 }
 
 fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
-    let cell = char::cell(name)?;
+    if let Some(cell) = fanout::cell(name) {
+        return characterise_fanout(cell, wanted, jobs);
+    }
+    let cell = char::cell(name).map_err(|e| {
+        let fanout: Vec<&str> = fanout::CELLS.iter().map(|c| c.name).collect();
+        format!("{e}, and for delay against load: {}", fanout.join(", "))
+    })?;
     let limits = Path::new(LIMITS);
     let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
     let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
@@ -200,6 +219,72 @@ fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<()
     Ok(())
 }
 
+fn characterise_fanout(cell: &fanout::Cell, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
+    let name = cell.name;
+    let limits = Path::new(LIMITS);
+    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
+    if !on_path("ngspice") {
+        return Err("ngspice is not on PATH".into());
+    }
+    let threads = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+    for wanted in wanted {
+        let corner = corners.iter().find(|c| &c.name == wanted).ok_or_else(|| {
+            let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+            format!("no corner '{wanted}' in {}; it has {}", limits.display(), names.join(", "))
+        })?;
+        let folder = PathBuf::from(format!("build/char/{name}/{wanted}"));
+        let json = PathBuf::from(format!("build/char/{name}/{wanted}.json"));
+        let _ = std::fs::remove_file(&json);
+        let started = std::time::Instant::now();
+        let results = fanout::characterise(cell, corner, Path::new("build/extracted"), &folder, &pdk_root, threads)?;
+        write(&json, fanout::to_json(&results).as_bytes())?;
+        let (intercept, slope) = results.line();
+        println!(
+            "{name} at {wanted}: {} in {:.1} s, {intercept:.1} ps + {slope:.2} ps per fanout",
+            json.display(),
+            started.elapsed().as_secs_f64()
+        );
+    }
+    Ok(())
+}
+
+fn read(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn write_datasheet(out: &Path, signoff: &Path) -> Result<(), String> {
+    let values = datasheet::read_values(&read(&signoff.join("spec/values.csv"))?)?;
+    let report = datasheet::read_report(&read(&signoff.join("report.json"))?)?;
+    let limits = Path::new(LIMITS);
+    let corners = char::corners(&read(limits)?).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let vdd = corners.iter().map(|c| (c.name.clone(), c.vdd)).collect();
+    let mut fanouts = std::collections::BTreeMap::new();
+    for cell in datasheet::fanout_cells() {
+        for corner in datasheet::CORNERS {
+            let path = PathBuf::from(format!("build/char/{cell}/{corner}.json"));
+            let results = datasheet::read_fanout(&read(&path)?, cell, corner).map_err(|e| format!("{}: {e}", path.display()))?;
+            fanouts.insert((cell.to_string(), corner.to_string()), results);
+        }
+    }
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
+    let mut kit = std::collections::BTreeMap::new();
+    for (corner, file) in datasheet::KIT_LIBERTY {
+        kit.insert(corner.to_string(), read(&pdk_root.join(file))?);
+    }
+    let run = read(&signoff.join("tree.txt"))?;
+    let inputs = datasheet::Inputs { values, report, fanouts, kit, vdd, run };
+    let (text, plots) = datasheet::page(&inputs)?;
+    let folder = out.parent().unwrap_or(Path::new("."));
+    for (name, svg) in plots {
+        write(&folder.join(name), svg.as_bytes())?;
+    }
+    write(out, text.as_bytes())?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
 fn rail_check(path: &Path) -> Result<(), String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let rail = rails::parse(&text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -226,6 +311,7 @@ fn main() -> ExitCode {
         Action::Lvs { name, config } => lvs(name, config),
         Action::Abstract { name, out, lib_out, verilog_out } => abstract_view(name, out, lib_out, verilog_out),
         Action::Char { name, corners, jobs } => characterise(name, corners, *jobs),
+        Action::Datasheet { out, signoff } => write_datasheet(out, signoff),
         Action::Rails { description } => rail_check(description),
         Action::Rules => {
             for rule in rules::TABLE {
@@ -260,6 +346,8 @@ mod tests {
         (4, "rails", include_str!("rails.rs")),
         (0, "json", include_str!("json.rs")),
         (1, "char", include_str!("char.rs")),
+        (2, "fanout", include_str!("fanout.rs")),
+        (6, "datasheet", include_str!("datasheet.rs")),
         (2, "liberty", include_str!("liberty.rs")),
         (5, "cells", include_str!("cells/mod.rs")),
         (5, "cells", include_str!("cells/bias.rs")),

@@ -6,9 +6,9 @@ slicecount is a MOS current-mode logic (MCML) cell library for the IHP SG13G2 pr
 
 | command | action |
 |---|---|
-| `make` | draws every cell, extracts it through `signoff extract`, characterises cml2cmos, writes the abstracts and places and routes the block c2c_block |
+| `make` | draws every cell, extracts it through `signoff extract`, characterises the cells, writes the abstracts, places and routes the block c2c_block, runs `signoff run signoff/cml.toml` and writes the data sheet doc/datasheet.rst |
 | `make routed` | places and routes c2c_block alone, in build/flow |
-| `make check` | runs `cargo test`, `signoff run signoff/cml.toml` and then `pytest`, whose hand checks read the figures of that run |
+| `make check` | runs `cargo test`, `signoff run signoff/cml.toml` unless `make` has just run it on the same sources, and then `pytest`, whose hand checks read the figures of that run |
 
 Both commands install what they use on a fresh machine: the first run of either calls `.ci/install`, which installs the Debian packages (make, patch, time, git, python3-venv) and stops if a tool below is missing, and `make check` builds the Python venv in build/venv.
 
@@ -22,7 +22,8 @@ After a layout or schematic change, `make views` copies the new LEF, Liberty and
 |---|---|
 | `slicecount cell NAME` | writes build/gds/NAME.gds and its polygon manifest |
 | `slicecount lvs NAME` | draws the cell and runs `signoff extract`, which writes build/extracted/NAME.spice |
-| `slicecount char NAME --corner typ --corner slow` | runs the decks of char/NAME on build/extracted/NAME.spice, one ngspice run per deck and one per core at a time, and writes build/char/NAME/CORNER.json |
+| `slicecount char NAME --corner typ --corner slow` | runs the decks of char/NAME on the extracted netlists, one ngspice run per deck and one per core at a time, and writes build/char/NAME/CORNER.json: Liberty tables for cml2cmos, and delay against a fanout of one to eight cml_buf_x1 inputs for cml_buf_x1, cml_latch and cml_dff |
+| `slicecount datasheet` | writes doc/datasheet.rst and its plots from the last sign-off run, the char results and the kit's Liberty |
 | `slicecount abstract NAME` | writes the LEF abstract build/lef/NAME.lef, and for a characterised cell its Liberty build/lib/NAME_CORNER.lib and its Verilog with specify build/verilog/NAME.v |
 | `slicecount rails FILE` | sums the tail currents on every segment of a rail description and fails past the limit |
 | `slicecount list` | lists the cells it can draw |
