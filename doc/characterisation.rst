@@ -154,7 +154,7 @@ cml_dff     CLK to Q                 D set 0.5 ns before each rise of CLK
 ==========  =======================  ====================================
 
 The eight decks of a cell take 25 CPU seconds for cml_buf_x1, 51 s for cml_latch and 81 s for
-cml_dff at both corners, run one at a time at commit 6b0deed with the changes that add them. The
+cml_dff at both corners, run one at a time with the decks of commit ccfdfcc. The
 FO4 point repeats a sign-off figure on the same netlists, and ``tests/test_char_fanout.py`` holds
 it within 5% of that figure. For the buffer the deck is the bench's own edge pair, and the flip-flop's
 bench reads its delay from its swing sequence, at a step bounded at 0.3 ns.
