@@ -135,7 +135,9 @@ cml_clkbuf
 ----------
 
 cml_clkbuf is the clock buffer that each cml_dff holds. It is cml_buf_x1 with narrower loads, so
-that its outputs fall about VDD/2 below VDD where a cml_buf_x1's fall VDD/4. Its input takes the
+that at rest its outputs fall about VDD/2 below VDD where a cml_buf_x1's fall VDD/4. The swing
+shrinks with the clock's rate, to 182 mV at 1.9 GHz at slow, and at its low level the loads run
+into saturation and its tail 6 mV into triode at slow (design review K3, K4). Its input takes the
 MCML levels, and its outputs are meant only for the clock pins of cml_latch, whose clock pair
 needs the larger swing to keep the off clock device off.
 
@@ -286,8 +288,9 @@ device above it. VRFN gives any tail of the unit current a V_DSAT of 274 mV at t
 the tail keeps 50 mV of margin only while the V_GS of the conducting data device and the V_DS of
 the clock device add up to less than about 0.76 V at 1.08 V. The clock pair keeps four fingers a
 side, which hold its V_DS at 63 to 73 mV at slow, and the sample and hold pairs take three.
-Because the off clock device's gate lies about VDD/2 below the on device's, it stays off at any
-tail level the stack reaches, and the pair steers 99.8% of the tail at slow. The operating point of the stack at
+While the clock rests, the off clock device's gate lies about VDD/2 below the on device's, so it
+stays off at any tail level the stack reaches, and the pair steers 99.8% of the tail at slow. At
+the flip-flop's working rates the clock's swing falls to that of an MCML clock (design review K4). The operating point of the stack at
 the slow corner, by hand and simulated, and the probes of the clock drive that led to this design,
 are on the headroom page.
 
@@ -450,9 +453,10 @@ standard deviation over 30 samples (mV)           11.9      14.5      10.8      
 The divide-by-2 rate misses the 4 GHz of dff_toggle, and the flip-flop divides no faster than the
 kit's at slow and at 0.84 of its rate at typ. At the unit current the latch's output settles through
 R_L = VDD/4 / I_B into its own devices and four cml_buf_x1 inputs, and every clock drive probed on
-the schematics, ideal clocks included, stays near or below 3.2 GHz at slow before extraction takes
-12 to 22% of it (the headroom page, which gives the three attempts). The clock buffer was built
-for what it gives beside the rate. The latch steers 99.8% of its tail, its held swing under
+the schematics, ideal clocks included, stays at or below 2.80 GHz at slow with the built stack
+before extraction takes 12 to 22% of it (the headroom page, which gives the three attempts). Under
+mismatch the rate at slow falls further, to 1.575 GHz in the worst of ten seeds (design review
+K1). The clock buffer was built for what it gives beside the rate. The latch steers 99.8% of its tail, its held swing under
 mismatch stays 45 mV or more above the floor, and the flip-flop's clock input is one cml_buf_x1
 pair, so that one cml_buf_x1 clocks four flip-flops. Four of the first flip-flops on one cml_buf_x1
 failed every trial at slow in the schematic probes, and four of these divide at 2.37 GHz. The

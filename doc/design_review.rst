@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T7 for the cut in simulation time and the benches' numerics). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T7 for the cut in simulation time and the benches' numerics). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. Rows K1 to K8 are the cases of a fresh reader's review of the rebuilt flip-flop with its clock buffer, worked with simulations of the extracted netlists in a folder of the reader's own. That reader did not look at the layout, the Rust generators, the fast corner, cml_dffr, noise, jitter, IR drop or supply sweeps. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +133,9 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - cml_dff holds its own cml_clkbuf, so its clock input is one cml_buf_x1 pair. Four flip-flops on one cml_buf_x1 divide at 3.19 and 2.37 GHz in the same probes.
      - The probes a444_four and b334_w6_four on the headroom page. div10's count bench, once div10 is built (pending ``div10:block``).
    * - P10
-     - The delay from cml_dff's CLK to Q now includes its clock buffer, 304.3 ps at typ and 406.9 ps at slow against 151.8 and 208.5 ps of the first flip-flop.
+     - The delay from cml_dff's CLK to Q now includes its clock buffer, 304.3 ps at typ and 406.9 ps at slow against 151.8 and 208.5 ps of the first flip-flop. These are first edges after the clock has stood still; with a running 1 GHz clock the reviewer measured 255 to 261 and 315 to 325 ps (row K3).
      - low
-     - None. The clock buffer's delay is the same in every flip-flop of a counter and does not enter the paths between them. It moves the outputs of div10 against its clock, which div10's Liberty will carry.
+     - None. The clock buffer's delay is common to the flip-flops of a counter up to its spread under mismatch, 9.9 ps at typ and 15.3 ps at slow (row K7), so it enters the paths between them only as skew. It moves the outputs of div10 against its clock, which div10's Liberty will carry.
      - The delay printed by ``benches/cml_dff.sp``, and div10's Liberty once div10 is built.
    * - C1
      - The tail of cml2cmos has its gate on VDD instead of VRFN, so its current follows process, temperature and supply. Toggling at 1 GHz into four sg13g2_inv_1 it draws 141.9 uA at typ and 84.0 uA at slow, and its static power is 101.9 uW with A at 1 and 139.8 uW with A at 0 at typ, because the tail runs in triode and its current follows the pair's common-source node.
@@ -292,3 +292,43 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - medium
      - The cap is 150 CPU seconds per MCML cell at both corners, mismatch included (characterisation page), and CI prints each cell's time against it. The cells over it are listed as ``ci:cell_budget`` with their times. The kit's flip-flop is searched in a deck of its own, 8 to 9 s a corner, since in the flip-flop's deck its trials carried the held, extracted MCML circuits and cost about 170 s a corner.
      - ``.ci/spec_times`` in every CI run, and tests/test_spec_times.py.
+   * - K1
+     - Under mismatch the flip-flop's divide-by-2 rate at slow falls below the nominal 1.94 GHz in every one of ten seeds, to 1.575 to 1.925 GHz (mean 1.81 GHz), in the reviewer's runs of the extracted cml_dff with Q_N fed back to D. With the clock buffer's own devices held at their nominal values, seed 8 goes from 1.575 to 1.925 GHz. The internal clock's rise delay less its fall delay spreads with a standard deviation of 29 ps at slow and 19 ps at typ over 20 seeds. No row measures the rate under mismatch.
+     - high
+     - None yet. A row for the least divide-by-2 rate over the sign-off seeds at slow, or a cheaper one on the internal clock's duty cycle over 30 seeds, and a clock buffer sized for matching. Listed as ``review:dff_rate_mismatch``.
+     - The reviewer's runs (divide.py and divide_nomm.py, seeds 1 to 10 at slow, 0.025 GHz steps).
+   * - K2
+     - div10's bit 0 is a divide-by-2, so with this flip-flop div10 cannot count at 2 GHz at slow: 1.94 GHz nominal and 1.575 GHz in the worst of ten seeds. With two cml_buf_x1 in the feedback loop, standing in for its and2 and xor2, the rate stays at 1.97 GHz at slow and 2.71 GHz at typ, so the flip-flop's clock path sets it. The first flip-flop gave 1.95 GHz.
+     - high
+     - None yet. Either the flip-flop reaches at least 2.5 GHz at slow under mismatch, or div10's targets at slow are restated before div10 is built. Listed as ``review:div10_slow_rate``.
+     - The reviewer's runs. div10's count bench once div10 is built.
+   * - K3
+     - cml_clkbuf works outside the region of its design. At its low level each load is 25 mV into saturation at slow and 34 mV at typ, and saturated at all 13 corners the reviewer ran. The buffer's tail margin is -6 mV at slow against the +23 mV of cml_buf_x1, and its pair is 15 mV from triode. Over 30 seeds at slow the tail margin spreads from -13.8 to +16.4 mV, the low level from 0.46 to 0.60 VDD, and the two outputs of one buffer differ by up to 150 mV at their low level. The low level settles slowly, so CLK to Q depends on the clock's history: 307 and 416 ps on the first edge after an idle clock at typ and slow, 255 to 261 and 315 to 325 ps with a running 1 GHz clock. No bench checks cml_clkbuf.
+     - medium
+     - None yet. A load that stays in triode, for example a clock swing near VDD/3 (probe b334_w7), and a bench of cml_clkbuf with rows for its low level and for the margins of its tail, pair and loads over 30 seeds. Listed as ``review:clkbuf_region``.
+     - The reviewer's runs (levels.py over 13 corners and 30 seeds at slow).
+   * - K4
+     - The clock swing of about VDD/2 holds only at low rates. Inside the flip-flop the internal clock swings 407 mV at 0.5 GHz, 226 mV at 1.5 GHz and 182 mV at 1.9 GHz at slow, with its low level at 0.75 VDD, against 195 mV from a cml_buf_x1 in its place. At its working rates the off clock device then conducts as with an MCML clock. A flip-flop of the same extracted tiles with a cml_buf_x1 inside divides at 2.09 and 2.87 GHz at slow and typ, against 1.94 and 2.98 GHz with cml_clkbuf.
+     - medium
+     - The pages now give the clock buffer's reasons as the steer and held swing at DC and under mismatch and the isolation of the clock net (row P9), not the rate, and say that the large swing holds only at low rates.
+     - The reviewer's runs (swingat.py, composite.py).
+   * - K5
+     - At typ cml_bias draws 1001.7 uA and each cml_dff 242.0 uA, so four flip-flops leave 530 uA, 6.6 unit tails, under div10's 2.5 mA. The leanest div10 by the BCD equations, with seven gates and one cml_buf_x1 on the clock, draws about 2.61 mA before any reset or hold cell, where the first flip-flop with one cml_buf_x2 came to about 2.37 mA. Each flip-flop is 4.2 times the area of sg13g2_dfrbp_1 (52.6 um2), against 3.3 times before.
+     - medium
+     - None yet. div10's current target is to be restated with its tail count before div10 is built, or cml_bias's replica current traded (row R7). Listed as ``review:div10_current``.
+     - Row dff_supply_current and the reviewer's count by hand.
+   * - K6
+     - cml_latch's clock levels are a port convention that nothing enforces. Clocked by a cml_buf_x1, as the plan's rule of one MCML level set allows, the extracted latch steers 95.07% at slow and its held swing over 30 seeds falls to 226.3 mV, two samples below 230 mV. The logic check drives CLK between VDD/2 and VDD from ideal sources and never sees that case. How many latches one cml_clkbuf may drive is stated nowhere. A cml_buf_x1 inside cml_dff would be caught by dff_swing_mismatch (least 190.6 mV at slow).
+     - medium
+     - None yet. A rule in the block writer that every cml_latch clock pair is driven by a cml_clkbuf of stated fanout, with a planted fault of a latch clocked by cml_buf_x1, or cml_latch kept inside the flip-flop only. Listed as ``review:latch_clock_rule``.
+     - The reviewer's runs (userlatch.py, slip.py).
+   * - K7
+     - With a clock buffer in each flip-flop, the buffers' delay spreads under mismatch with a standard deviation of 9.9 ps at typ and 15.3 ps at slow, and four flip-flops on one clock see up to 50.6 ps of skew at slow over 20 seeds. Hold at the pins is 143 and 195 ps and a running CLK to Q 255 and 310 ps, which leaves at least 43 ps for a direct Q to D path at slow.
+     - low
+     - None for div10, whose paths between flip-flops each hold a gate. Row P10 now gives the spread. A direct Q to D chain, such as the planned prescaler, is to be checked for hold under mismatch.
+     - The reviewer's runs (skew.py, hold.py).
+   * - K8
+     - The headroom page put the ideal-clock limit of "this stack" near 3.2 GHz at slow, which is the figure of two-finger sample and hold pairs (j224); the built stack gives 2.80 GHz (j334). The off clock device's share of at most 0.2% is the latch bench's; inside the flip-flop, 1.9 ns after an edge, it reaches 0.56% at slow, and 0.75% over 30 seeds. The clock levels and the delays of row P10 hold for a clock at rest.
+     - low
+     - The headroom and cells pages, rows P10 and pending ``cml:spec:dff_toggle`` were corrected.
+     - Reading the pages against the run folders.

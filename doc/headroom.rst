@@ -200,7 +200,9 @@ output by 7.9 mV, while the simulated low outputs of the two states differ by 3.
 VDSAT of XM1, 10.7 mV low, takes back part of the difference.
 
 With the clock at about VDD/2 below its high level, the off clock device carries at most 0.2% of
-the tail current, and the low output with D opposite Q now agrees within 5 mV. The first latch,
+the tail current in the latch bench, and the low output with D opposite Q now agrees within 5 mV.
+Inside the flip-flop, 1.9 ns after a clock edge, the reviewer of design review K8 measured up to
+0.56% at slow. The first latch,
 clocked at data levels, leaked 3.6% and missed it by 28.3 mV.
 
 Clock drive
@@ -439,9 +441,13 @@ Choice
 Candidate (b) with stack 3, 3, 4 is built. Each flip-flop holds one cml_clkbuf, a cml_buf_x1 with
 loads of 0.6/0.26 um in place of 0.8/0.26 um, whose outputs fall about VDD/2 below VDD. The clock
 pair keeps its four fingers, which hold the tail margin, and the sample and hold pairs take three.
-The large clock swing keeps the off clock device off, so the latch steers 99.8% of its tail and
-its held swing under mismatch stays far above the floor. The clock input of the flip-flop is one
-cml_buf_x1 pair, so any cml_buf_x1 can drive the clocks of four flip-flops. Candidate (a) cannot
+While the clock rests, its large swing keeps the off clock device off, so the latch steers 99.8%
+of its tail and its held swing under mismatch stays far above the floor. The clock input of the
+flip-flop is one cml_buf_x1 pair, so any cml_buf_x1 can drive the clocks of four flip-flops. These
+two are the buffer's gains. At the flip-flop's working rates its swing falls to that of an MCML
+clock, 182 mV at 1.9 GHz at slow, and it gives no rate (design review K4). Its loads saturate at
+their low level and its tail runs 6 mV into triode at slow (K3), and under mismatch the rate at
+slow falls to 1.575 GHz in the worst of ten seeds (K1). Candidate (a) cannot
 narrow its stack below four fingers without losing the steer and the held swing (a334, a333).
 Candidate (c) fails the tail margin at slow even with an ideal level shift and a tail eight times
 wider, and it moves cml_bias's reference, mirrors and VRFN load (design review H2, H3). A clock
@@ -477,8 +483,9 @@ run                         signoff run at ee46fec         clock_drive.py    clo
                                                            b334_2x6          c224_32
 ==========================  =============================  ================  ================
 
-The ideal clocks above put the schematic's limit of this stack at the unit current near 3.2 GHz
-at slow, and extraction took 12 to 22% from the two drawn flip-flops. 4 GHz at slow needs the output
+The ideal clocks above put the schematic's limit at the unit current at 2.80 GHz at slow for the
+built stack and 3.15 GHz for two-finger sample and hold pairs, and extraction took 12 to 22% from
+the two drawn flip-flops. 4 GHz at slow needs the output
 node's capacitance at about half of what four cml_buf_x1 inputs and a latch's own devices give, or
 more than the unit current in each latch, which div10's current target does not allow (design
 review H4).

@@ -380,7 +380,7 @@ pub fn sections() -> Vec<Section> {
         },
         Section {
             cell: "cml_clkbuf",
-            about: "The clock buffer inside cml_dff, whose outputs swing about VDD/2 for cml_latch's clock pins. No bench of its own; the latch and flip-flop benches measure it in place.",
+            about: "The clock buffer inside cml_dff. At rest its outputs swing about VDD/2 for cml_latch's clock pins, and less at speed (design review K3, K4). It has no bench of its own, since the latch and flip-flop benches measure it in place.",
             rows: vec![],
             kit: None,
         },
@@ -506,14 +506,14 @@ pub fn page(inputs: &Inputs) -> Result<(String, Vec<(String, String)>), String> 
         text,
         "Data sheet\n==========\n\n\
          The figures below come from the runs on {run}: ``signoff run signoff/cml.toml`` (marked S),\n\
-         whose verdict was {verdict}, and ``slicecount char`` (marked C) on the netlists that ``signoff\n\
-         extract`` wrote. The\n\
-         kit's cells (marked K) are read from its Liberty of the same corner. typ is tt, 1.20 V, 25 C and\n\
-         slow is ss, 1.08 V, 125 C. MCML outputs are loaded by cml_buf_x1 inputs and the kit's by\n\
-         sg13g2_inv_1 inputs, FO4 meaning four of them. A kit delay is the slower edge at its load, with\n\
-         the input transition that the same cell gives at that load. The worse column gives the worse\n\
-         corner of a figure that a bound limits from one side. Static power is VDD times the supply\n\
-         current for an MCML cell and the leakage of the kit's Liberty for a kit cell.\n\n",
+         whose verdict was {verdict}, and ``slicecount char`` (marked C) on the netlists that\n\
+         ``signoff extract`` wrote. The kit's cells (marked K) are read from its Liberty of the same\n\
+         corner. typ is tt, 1.20 V, 25 C and slow is ss, 1.08 V, 125 C. MCML outputs are loaded by\n\
+         cml_buf_x1 inputs and the kit's by sg13g2_inv_1 inputs, FO4 meaning four of them. A kit delay\n\
+         is the slower edge at its load, with the input transition that the same cell gives at that\n\
+         load. The worse column gives the worse corner of a figure that a bound limits from one side.\n\
+         Static power is VDD times the supply current for an MCML cell and the leakage of the kit's\n\
+         Liberty for a kit cell.\n\n",
         run = tree_words(&inputs.run)?,
         verdict = inputs.report.verdict,
     );
