@@ -532,6 +532,18 @@ fn text(value: &str) -> Value {
     Value::Text(value.to_string())
 }
 
+pub fn corner_json(corner: &Corner) -> Value {
+    Value::Object(vec![
+        ("name".into(), text(&corner.name)),
+        ("process".into(), text(&corner.process)),
+        ("vdd".into(), Value::Number(corner.vdd)),
+        ("temp".into(), Value::Number(corner.temp)),
+        ("res".into(), text(&corner.res)),
+        ("cap".into(), text(&corner.cap)),
+        ("hbt".into(), text(&corner.hbt)),
+    ])
+}
+
 pub fn to_json(results: &Results, cell: &Cell) -> String {
     let corner = &results.corner;
     let number = |x: f64| Value::Number(rounded(x));
@@ -540,18 +552,7 @@ pub fn to_json(results: &Results, cell: &Cell) -> String {
         ("generator".into(), text(GENERATOR)),
         ("cell".into(), text(&results.cell)),
         ("netlist".into(), text(&results.netlist)),
-        (
-            "corner".into(),
-            Value::Object(vec![
-                ("name".into(), text(&corner.name)),
-                ("process".into(), text(&corner.process)),
-                ("vdd".into(), Value::Number(corner.vdd)),
-                ("temp".into(), Value::Number(corner.temp)),
-                ("res".into(), text(&corner.res)),
-                ("cap".into(), text(&corner.cap)),
-                ("hbt".into(), text(&corner.hbt)),
-            ]),
-        ),
+        ("corner".into(), corner_json(corner)),
         (
             "thresholds_pct".into(),
             Value::Object(vec![

@@ -135,15 +135,7 @@ pub fn to_json(results: &Results) -> String {
         ("generator".into(), text(char::GENERATOR)),
         ("cell".into(), text(&results.cell)),
         ("arc".into(), text(&results.arc)),
-        (
-            "corner".into(),
-            Value::Object(vec![
-                ("name".into(), text(&corner.name)),
-                ("process".into(), text(&corner.process)),
-                ("vdd".into(), Value::Number(corner.vdd)),
-                ("temp".into(), Value::Number(corner.temp)),
-            ]),
-        ),
+        ("corner".into(), char::corner_json(corner)),
         ("fanout".into(), numbers(&FANOUTS.map(|f| f as f64))),
         ("rise_ps".into(), numbers(&results.rise_ps)),
         ("fall_ps".into(), numbers(&results.fall_ps)),

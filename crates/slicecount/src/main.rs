@@ -182,6 +182,34 @@ fn lvs(name: &str, config: &Path) -> Result<(), String> {
     Ok(())
 }
 
+/// What every characterisation needs: the wanted corners of the locked file, the kit and ngspice,
+/// and the count of runs at once.
+struct Setup {
+    corners: Vec<char::Corner>,
+    pdk_root: PathBuf,
+    threads: usize,
+}
+
+fn setup(wanted: &[String], jobs: Option<usize>) -> Result<Setup, String> {
+    let limits = Path::new(LIMITS);
+    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let all = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
+    let mut corners = Vec::new();
+    for wanted in wanted {
+        let corner = all.iter().find(|c| &c.name == wanted).ok_or_else(|| {
+            let names: Vec<&str> = all.iter().map(|c| c.name.as_str()).collect();
+            format!("no corner '{wanted}' in {}; it has {}", limits.display(), names.join(", "))
+        })?;
+        corners.push(corner.clone());
+    }
+    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
+    if !on_path("ngspice") {
+        return Err("ngspice is not on PATH".into());
+    }
+    let threads = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+    Ok(Setup { corners, pdk_root, threads })
+}
+
 fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
     if let Some(cell) = fanout::cell(name) {
         return characterise_fanout(cell, wanted, jobs);
@@ -190,59 +218,37 @@ fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<()
         let fanout: Vec<&str> = fanout::CELLS.iter().map(|c| c.name).collect();
         format!("{e}, and for delay against load: {}", fanout.join(", "))
     })?;
-    let limits = Path::new(LIMITS);
-    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
-    let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
     let netlist = PathBuf::from(format!("build/extracted/{name}.spice"));
     if !netlist.is_file() {
         return Err(format!("no extracted netlist {}; `slicecount lvs {name}` writes it", netlist.display()));
     }
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
-    if !on_path("ngspice") {
-        return Err("ngspice is not on PATH".into());
-    }
-    let threads = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-
-    for wanted in wanted {
-        let corner = corners.iter().find(|c| &c.name == wanted).ok_or_else(|| {
-            let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
-            format!("no corner '{wanted}' in {}; it has {}", limits.display(), names.join(", "))
-        })?;
-        let folder = PathBuf::from(format!("build/char/{name}/{wanted}"));
-        let json = PathBuf::from(format!("build/char/{name}/{wanted}.json"));
+    let Setup { corners, pdk_root, threads } = setup(wanted, jobs)?;
+    for corner in &corners {
+        let folder = PathBuf::from(format!("build/char/{name}/{}", corner.name));
+        let json = PathBuf::from(format!("build/char/{name}/{}.json", corner.name));
         let _ = std::fs::remove_file(&json);
         let started = std::time::Instant::now();
         let results = char::characterise(cell, corner, &netlist, &folder, &pdk_root, threads)?;
         char::write_results(&results, cell, &json)?;
-        println!("{name} at {wanted}: {} in {:.1} s, {threads} runs at once", json.display(), started.elapsed().as_secs_f64());
+        println!("{name} at {}: {} in {:.1} s, {threads} runs at once", corner.name, json.display(), started.elapsed().as_secs_f64());
     }
     Ok(())
 }
 
 fn characterise_fanout(cell: &fanout::Cell, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
     let name = cell.name;
-    let limits = Path::new(LIMITS);
-    let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
-    let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
-    let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).ok_or("PDK_ROOT is not set")?;
-    if !on_path("ngspice") {
-        return Err("ngspice is not on PATH".into());
-    }
-    let threads = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    for wanted in wanted {
-        let corner = corners.iter().find(|c| &c.name == wanted).ok_or_else(|| {
-            let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
-            format!("no corner '{wanted}' in {}; it has {}", limits.display(), names.join(", "))
-        })?;
-        let folder = PathBuf::from(format!("build/char/{name}/{wanted}"));
-        let json = PathBuf::from(format!("build/char/{name}/{wanted}.json"));
+    let Setup { corners, pdk_root, threads } = setup(wanted, jobs)?;
+    for corner in &corners {
+        let folder = PathBuf::from(format!("build/char/{name}/{}", corner.name));
+        let json = PathBuf::from(format!("build/char/{name}/{}.json", corner.name));
         let _ = std::fs::remove_file(&json);
         let started = std::time::Instant::now();
         let results = fanout::characterise(cell, corner, Path::new("build/extracted"), &folder, &pdk_root, threads)?;
         write(&json, fanout::to_json(&results).as_bytes())?;
         let (intercept, slope) = results.line();
         println!(
-            "{name} at {wanted}: {} in {:.1} s, {intercept:.1} ps + {slope:.2} ps per fanout",
+            "{name} at {}: {} in {:.1} s, {intercept:.1} ps + {slope:.2} ps per fanout",
+            corner.name,
             json.display(),
             started.elapsed().as_secs_f64()
         );
