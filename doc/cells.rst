@@ -430,8 +430,8 @@ bisection between 0.66 and 0.98 over the delay from CLK to Q in five steps (the 
 page). That delay now includes the clock buffer's. The kit's sg13g2_dfrbp_1 is searched in the same
 sign-off run by ``benches/cml_dff_kit.sp``, clocked through sg13g2_buf_1 from an ideal pulse and loaded
 by four sg13g2_inv_1, with the same trials between 1.2 and 4.4 GHz in six steps (0.05 GHz).
-signoff extracts the kit's cells from their layout with capacitance only, and ours with wire
-resistance as well. The figures come from the sign-off run at commit 9a30910, and the columns
+signoff extracts the kit's cells from their layout with capacitance only, and the library's
+cells with wire resistance as well. The figures come from the sign-off run at commit 9a30910, and the columns
 before from the first flip-flop at commit 46ed55f.
 
 ================================================  ========  ========  ========  ========

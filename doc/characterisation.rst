@@ -229,7 +229,7 @@ to Q, which includes the flip-flop's clock buffer. The brackets are centred on t
 rates with the delays that these benches measure: 0.18 for the buffer and 0.79 to 0.83 for the
 converter in the sign-off run at commit 60a6f64, and 0.79 to 0.82 for the flip-flop with its clock
 buffer in the run at commit ee46fec. ``benches/cml_dff_kit.sp`` searches the kit's sg13g2_dfrbp_1,
-which has no delay of ours to scale by, over a fixed bracket that holds its rates at both corners
+which has no delay in its deck to scale by, over a fixed bracket that holds its rates at both corners
 with room. The resolution of a search is its bracket's width over 2 to the power of its steps.
 Each bench prints it as ``toggle_step_ghz``, and the table gives it from the sign-off run at commit
 46ed55f for the buffer and the converter and at commit 9a30910 for the two flip-flops. A search in

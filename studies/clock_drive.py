@@ -10,8 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = KIT / "models"
+SPICEINIT = KIT / ".spiceinit"
 CORNERS = {
     "typ": ("tt", 1.2, 25, "typ", "typ", "tt"),
     "slow": ("ss", 1.08, 125, "wcs", "wcs", "ss"),
@@ -393,7 +394,7 @@ def run(deck, folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=900)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
