@@ -94,6 +94,9 @@ CANDIDATES = {
     "x_clock": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), extracted=("clock",)),
     "x_both": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), extracted=("latch", "clock")),
     "x_dff": candidate(drive="data", extracted=("dff",)),
+    "x_latch_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_w65": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.65, 0.26, 2)), extracted=("latch",)),
+    "x_latch_w8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.8, 0.26, 2)), extracted=("latch",)),
     # four flip-flops on one clock net driven by one cml_buf_x1, as in div10
     "a444_four": candidate(neighbours=3),
     "b334_w6_four": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), neighbours=3),
