@@ -305,7 +305,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - K3
      - cml_clkbuf works outside the region of its design. At its low level each load is 25 mV into saturation at slow and 34 mV at typ, and saturated at all 13 corners the reviewer ran. The buffer's tail margin is -6 mV at slow against the +23 mV of cml_buf_x1, and its pair is 15 mV from triode. Over 30 seeds at slow the tail margin spreads from -13.8 to +16.4 mV, the low level from 0.46 to 0.60 VDD, and the two outputs of one buffer differ by up to 150 mV at their low level. The low level settles slowly, so CLK to Q depends on the clock's history: 307 and 416 ps on the first edge after an idle clock at typ and slow, 255 to 261 and 315 to 325 ps with a running 1 GHz clock. No bench checks cml_clkbuf.
      - medium
-     - None yet. A load that stays in triode, for example a clock swing near VDD/3 (probe b334_w7), and a bench of cml_clkbuf with rows for its low level and for the margins of its tail, pair and loads over 30 seeds. Listed as ``review:clkbuf_region``.
+     - None yet. A load that stays in triode, for example a clock swing near VDD/3 (probe b334_w7), and a bench of cml_clkbuf with rows for its low level and for the margins of its tail, pair and loads over 30 seeds. Wider loads cost rate: with the extracted latch and a schematic clock buffer, loads of 0.65, 0.7 and 0.8 um give 2.09, 2.13 and 2.17 GHz at slow and 2.80, 2.88 and 2.91 GHz at typ, against 2.25 and 3.03 GHz with the built 0.6 um (``python3 studies/clock_drive.py x_latch x_latch_w65 x_latch_w7 x_latch_w8 --corner slow --corner typ`` at commit 8263c81). Listed as ``review:clkbuf_region``.
      - The reviewer's runs (levels.py over 13 corners and 30 seeds at slow).
    * - K4
      - The clock swing of about VDD/2 holds only at low rates. Inside the flip-flop the internal clock swings 407 mV at 0.5 GHz, 226 mV at 1.5 GHz and 182 mV at 1.9 GHz at slow, with its low level at 0.75 VDD, against 195 mV from a cml_buf_x1 in its place. At its working rates the off clock device then conducts as with an MCML clock. A flip-flop of the same extracted tiles with a cml_buf_x1 inside divides at 2.09 and 2.87 GHz at slow and typ, against 1.94 and 2.98 GHz with cml_clkbuf.
