@@ -33,13 +33,12 @@ Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 * the operating point holds Q at 1, and the latch keeps that state once the transient frees it
 .ic v(q)={vdd} v(q_n)={vdd - vdd/4}
 
-* the trapezoidal steps of one sample collapsed after an edge of the clock buffer; a slight
-* damping of the trapezoidal rule keeps them, where Gear's method at this step moved the levels
-.option xmu=0.49
 
 .control
 set num_threads=1
-tran 100p 9n 0 0.3n
+* the step is bounded at 0.1 ns: at 0.3 ns the steps of some samples collapsed after an edge of
+* the flip-flop's clock buffer, each in a different extraction of cml_bias
+tran 100p 9n 0 0.1n
 meas tran q_3 find v(q) at=1.95n
 meas tran q_n_3 find v(q_n) at=1.95n
 meas tran q_4 find v(q) at=3.95n

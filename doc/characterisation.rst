@@ -204,9 +204,9 @@ The benches therefore follow these rules.
   read. The held states of cml_latch and cml_dff start from an operating point whose ``.ic`` holds
   Q at 1, and the latch keeps that state once the transient frees it. Four or five input edges
   then reach the other states, each read 1.95 ns after its last edge.
-- The two mismatch benches that carry cml_clkbuf damp the trapezoidal rule slightly
-  (``.option xmu=0.49``), since one sample's steps collapsed after a clock edge. Their levels
-  move by 0.58 mV at most (design review T7).
+- The two mismatch benches that carry cml_clkbuf bound their step at 0.1 ns, since at 0.3 ns the
+  steps of some samples collapsed after an edge of the clock buffer. Their levels move by 2.2 mV
+  at most (design review T7).
 - ``.nodeset`` gives the operating point the state of its bistable and CMOS nodes, so that Newton
   converges directly, in 30 to 50 iterations for a latch sample, where gmin stepping took 300 to
   400.

@@ -265,8 +265,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - T7
      - In a CI run on a clean clone, one sample of ``benches/cml_dff_mismatch.sp`` at typ stopped with a timestep too small 0.12 ns after a rising edge of the flip-flop's clock buffer, and the spec check failed. The same deck had passed on the local netlists. signoff extract names the wire pieces of cml_bias differently on each run of the same layout (three runs, three netlists), so the simulator's path through a stiff edge can change from run to run.
      - medium
-     - The two mismatch benches that carry cml_clkbuf damp the trapezoidal rule slightly (``.option xmu=0.49``). The sample then runs, and the 120 samples of both benches move by 0.58 mV at most against the undamped run. Gear's method at the same step bound was tried first and moved the latch's levels by up to 5.3 mV against a run at a 20 ps step, which the damped rule matches within 0.4 mV. The extraction's naming is listed as ``tool:extract_repeatable``.
-     - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow in every CI run.
+     - The two mismatch benches that carry cml_clkbuf bound their step at 0.1 ns in place of 0.3 ns. A slight damping of the trapezoidal rule (``.option xmu=0.49``) ran that sample, but in the next clean-clone run two other samples (typ 14 and 24) stopped the same way, and the bound of 0.1 ns runs all three. Over the 120 samples of both benches the swing moves by 2.2 mV at most against the step of 0.3 ns, and at 0.05 ns or with Gear's method at 0.05 ns the three samples agree within 0.04 mV. Gear's method at 0.3 ns moved the latch's levels by up to 5.3 mV against a run at a 20 ps step and was not taken. The benches of one sample a corner keep 0.3 ns. The extraction's naming is listed as ``tool:extract_repeatable``.
+     - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow in every CI run, and both benches run on the netlists of the clean clone whose samples had stopped.
    * - H1
      - Two-finger stack devices at slow raise the data device's overdrive and the clock device's V_DS until the off clock device, at data levels, conducts. The steered share falls to 89 to 92% and the held swing with D opposite Q to 241 to 261 mV, which mismatch takes below 230 mV. A wider tail alone moves the rate from 2.09 to 2.11 GHz.
      - high
