@@ -455,6 +455,25 @@ pub struct Inputs {
     pub run: String,
 }
 
+impl Inputs {
+    /// One corner's figure of a row; a row of samples has none.
+    fn figure(&self, cell: &str, figure: Figure, corner: &str) -> Result<f64, String> {
+        match figure {
+            Figure::Spec(name, _) => self.values.get(name, corner),
+            Figure::Power(name) => {
+                let vdd = self.vdd.get(corner).ok_or_else(|| format!("no VDD at {corner}"))?;
+                Ok(vdd * self.values.get(name, corner)?)
+            }
+            Figure::Delay(fanout) => self
+                .fanouts
+                .get(&(cell.to_string(), corner.to_string()))
+                .ok_or_else(|| format!("no char results of {cell} at {corner}"))?
+                .at(fanout),
+            Figure::Samples(name) => Err(format!("{name} has samples, not one figure")),
+        }
+    }
+}
+
 fn number(x: f64) -> String {
     match x.abs() {
         a if a >= 100.0 => format!("{x:.1}"),
@@ -553,58 +572,31 @@ pub fn page(inputs: &Inputs) -> Result<(String, Vec<(String, String)>), String> 
         let mut rows = Vec::new();
         for r in &section.rows {
             let mut cells = vec![r.label.to_string()];
-            let (source, at): (&str, Vec<String>) = match r.figure {
-                Figure::Spec(name, _) => ("S", CORNERS.iter().map(|c| inputs.values.get(name, c).map(number)).collect::<Result<_, _>>()?),
-                Figure::Samples(name) => (
-                    "S",
-                    CORNERS
-                        .iter()
-                        .map(|c| {
-                            let s = inputs.values.samples(name, c)?;
-                            let least = s.iter().copied().fold(f64::INFINITY, f64::min);
-                            let most = s.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-                            Ok(format!("{} to {}", number(least), number(most)))
-                        })
-                        .collect::<Result<_, String>>()?,
-                ),
-                Figure::Power(name) => (
-                    "S",
-                    CORNERS
-                        .iter()
-                        .map(|c| {
-                            let vdd = inputs.vdd.get(*c).ok_or_else(|| format!("no VDD at {c}"))?;
-                            Ok(number(vdd * inputs.values.get(name, c)?))
-                        })
-                        .collect::<Result<_, String>>()?,
-                ),
-                Figure::Delay(n) => (
-                    "C",
-                    CORNERS
-                        .iter()
-                        .map(|c| {
-                            let f = inputs.fanouts.get(&(cell.to_string(), c.to_string())).ok_or_else(|| format!("no char results of {cell} at {c}"))?;
-                            f.at(n).map(number)
-                        })
-                        .collect::<Result<_, String>>()?,
-                ),
+            cells.push(if matches!(r.figure, Figure::Delay(_)) { "C" } else { "S" }.to_string());
+            for corner in CORNERS {
+                cells.push(match r.figure {
+                    Figure::Samples(name) => {
+                        let samples = inputs.values.samples(name, corner)?;
+                        let least = samples.iter().copied().fold(f64::INFINITY, f64::min);
+                        let most = samples.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+                        format!("{} to {}", number(least), number(most))
+                    }
+                    _ => number(inputs.figure(cell, r.figure, corner)?),
+                });
+            }
+            let way = match r.figure {
+                Figure::Spec(_, way) => way,
+                Figure::Delay(_) => Some(Worse::Higher),
+                _ => None,
             };
-            cells.push(source.to_string());
-            cells.extend(at);
-            let worse_text = match r.figure {
-                Figure::Spec(name, Some(way)) => {
-                    let figures: Vec<(&str, f64)> = CORNERS.iter().map(|c| Ok((*c, inputs.values.get(name, c)?))).collect::<Result<_, String>>()?;
+            cells.push(match way {
+                Some(way) => {
+                    let figures: Vec<(&str, f64)> =
+                        CORNERS.iter().map(|c| Ok((*c, inputs.figure(cell, r.figure, c)?))).collect::<Result<_, String>>()?;
                     worse(&figures, way)?.0.to_string()
                 }
-                Figure::Delay(n) => {
-                    let figures: Vec<(&str, f64)> = CORNERS
-                        .iter()
-                        .map(|c| Ok((*c, inputs.fanouts[&(cell.to_string(), c.to_string())].at(n)?)))
-                        .collect::<Result<_, String>>()?;
-                    worse(&figures, Worse::Higher)?.0.to_string()
-                }
-                _ => String::new(),
-            };
-            cells.push(worse_text);
+                None => String::new(),
+            });
             if let Some((_, by_corner)) = &kit {
                 for (arc, inverter, leakage_pw) in by_corner {
                     cells.push(match r.figure {
