@@ -115,7 +115,7 @@ fn timing_views(name: &str, area_um2: f64, lib_out: &Path, verilog_out: &Path) -
     let limits = Path::new(LIMITS);
     let text = std::fs::read_to_string(limits).map_err(|e| format!("{}: {e}", limits.display()))?;
     let corners = char::corners(&text).map_err(|e| format!("{}: {e}", limits.display()))?;
-    let results: Vec<PathBuf> = corners.iter().map(|c| PathBuf::from(format!("build/char/{name}/{}.json", c.name))).collect();
+    let results: Vec<PathBuf> = corners.iter().map(|c| char_paths(name, &c.name).1).collect();
     let found = results.iter().filter(|p| p.is_file()).count();
     if found == 0 {
         return Ok(());
@@ -210,6 +210,13 @@ fn setup(wanted: &[String], jobs: Option<usize>) -> Result<Setup, String> {
     Ok(Setup { corners, pdk_root, threads })
 }
 
+/// A corner's run folder and its results under build/char.
+fn char_paths(name: &str, corner: &str) -> (PathBuf, PathBuf) {
+    let folder = PathBuf::from(format!("build/char/{name}/{corner}"));
+    let json = PathBuf::from(format!("build/char/{name}/{corner}.json"));
+    (folder, json)
+}
+
 fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<(), String> {
     if let Some(cell) = fanout::cell(name) {
         return characterise_fanout(cell, wanted, jobs);
@@ -224,8 +231,7 @@ fn characterise(name: &str, wanted: &[String], jobs: Option<usize>) -> Result<()
     }
     let Setup { corners, pdk_root, threads } = setup(wanted, jobs)?;
     for corner in &corners {
-        let folder = PathBuf::from(format!("build/char/{name}/{}", corner.name));
-        let json = PathBuf::from(format!("build/char/{name}/{}.json", corner.name));
+        let (folder, json) = char_paths(name, &corner.name);
         let _ = std::fs::remove_file(&json);
         let started = std::time::Instant::now();
         let results = char::characterise(cell, corner, &netlist, &folder, &pdk_root, threads)?;
@@ -239,8 +245,7 @@ fn characterise_fanout(cell: &fanout::Cell, wanted: &[String], jobs: Option<usiz
     let name = cell.name;
     let Setup { corners, pdk_root, threads } = setup(wanted, jobs)?;
     for corner in &corners {
-        let folder = PathBuf::from(format!("build/char/{name}/{}", corner.name));
-        let json = PathBuf::from(format!("build/char/{name}/{}.json", corner.name));
+        let (folder, json) = char_paths(name, &corner.name);
         let _ = std::fs::remove_file(&json);
         let started = std::time::Instant::now();
         let results = fanout::characterise(cell, corner, Path::new("build/extracted"), &folder, &pdk_root, threads)?;
@@ -269,7 +274,7 @@ fn write_datasheet(out: &Path, signoff: &Path) -> Result<(), String> {
     let mut fanouts = std::collections::BTreeMap::new();
     for cell in datasheet::fanout_cells() {
         for corner in datasheet::CORNERS {
-            let path = PathBuf::from(format!("build/char/{cell}/{corner}.json"));
+            let (_, path) = char_paths(cell, corner);
             let results = datasheet::read_fanout(&read(&path)?, cell, corner).map_err(|e| format!("{}: {e}", path.display()))?;
             fanouts.insert((cell.to_string(), corner.to_string()), results);
         }
