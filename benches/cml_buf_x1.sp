@@ -19,7 +19,10 @@ Vin_n in_n_edge 0 pulse({vdd} {vdd - vdd/4} {start} {edge} {edge} {0.5/freq - ed
 Bin in 0 V = v(in_edge) + {vdd}/4 * v(sel)
 Bin_n in_n 0 V = v(in_n_edge) - {vdd}/4 * v(sel)
 Xdriver in in_n a a_n vrfp vrfn vdd 0 cml_buf_x1
-Xdut a a_n y y_n vrfp vrfn vdd_dut vss_dut cml_buf_x1
+* the driver's current into the input pins, for the input load
+Vpin a a_pin 0
+Vpin_n a_n a_pin_n 0
+Xdut a_pin a_pin_n y y_n vrfp vrfn vdd_dut vss_dut cml_buf_x1
 Xload1 y y_n out1 out1_n vrfp vrfn vdd 0 cml_buf_x1
 Xload2 y y_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 y y_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
@@ -48,6 +51,15 @@ let delay_rise = out_rise - in_rise
 let delay_fall = out_fall - in_fall
 let delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
 print delay_ps
+
+* input load: the charge into A over both edges, over A's swing on both
+meas tran charge_rise integ i(vpin) from=0 to=0.6n
+meas tran charge_fall integ i(vpin) from=0.6n to=1.1n
+meas tran a_start find v(a) at=0.09n
+meas tran a_high find v(a) at=0.59n
+meas tran a_end find v(a) at=1.09n
+let input_ff = 1e15 * (charge_rise - charge_fall) / (2 * a_high - a_start - a_end)
+print input_ff
 
 * toggle rate by bisection between 0.15 / t_d and 0.22 / t_d, five steps; each trial runs four
 * periods from the operating point and judges the swing over the last two

@@ -16,35 +16,35 @@ Vunit vdd_unit 0 {vdd}
 Xbias vrfp vrfn vdd 0 cml_bias
 
 * swing: four states with D opposite Q, each read 1.95 ns after its last input edge, as in the
-* mismatch bench; sequence 0 holds the first state through the divider trials
+* mismatch bench; sequence 0 holds the first state
 Vclk clk_sel 0 pwl(0 0 2n 0 2.05n {sequence} 4.5n {sequence} 4.55n 0 6.5n 0 6.55n {sequence})
 Vd d_sel 0 pwl(0 0 2.5n 0 2.55n {sequence} 7n {sequence} 7.05n 0)
-Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(clk_sel)
-Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * v(clk_sel)
+
+* divide 1 clocks the same flip-flop at freq from 0.1 ns and feeds Q_N back to D in place of
+* its driver, so that a trial simulates one flip-flop
+Vdiv div_sel 0 pulse(0 {divide} 0.1n 15p 15p {0.5/freq - 15p} {1/freq})
+Bclk clk_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * (v(clk_sel) + v(div_sel))
+Bclk_n clk_in_n 0 V = {vdd} - {vdd}/4 * (v(clk_sel) + v(div_sel))
 Bd d_in 0 V = {vdd} - {vdd}/4 + {vdd}/4 * v(d_sel)
 Bd_n d_in_n 0 V = {vdd} - {vdd}/4 * v(d_sel)
 Xclock clk_in clk_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
-Xdata d_in d_in_n d d_n vrfp vrfn vdd 0 cml_buf_x1
-Xdut d d_n clk clk_n q q_n vrfp vrfn vdd_dut 0 cml_dff
+Xdata d_in d_in_n d_buf d_buf_n vrfp vrfn vdd 0 cml_buf_x1
+Rdata d_buf d {1 + divide * 1e9}
+Rdata_n d_buf_n d_n {1 + divide * 1e9}
+Rfeed q_n d {1 + (1 - divide) * 1e9}
+Rfeed_n q d_n {1 + (1 - divide) * 1e9}
+Vpin clk clk_pin 0
+Vpin_n clk_n clk_pin_n 0
+Xdut d d_n clk_pin clk_pin_n q q_n vrfp vrfn vdd_dut 0 cml_dff
 Xload1 q q_n out1 out1_n vrfp vrfn vdd_unit 0 cml_buf_x1
 Xload2 q q_n out2 out2_n vrfp vrfn vdd 0 cml_buf_x1
 Xload3 q q_n out3 out3_n vrfp vrfn vdd 0 cml_buf_x1
 Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 
-* divider: Q_N fed back to D, clocked at freq from 0.1 ns; divide 0 holds its clock still
-Vdiv div_in 0 pulse({vdd - vdd/4} {vdd - vdd/4 + divide * vdd/4} 0.1n 15p 15p {0.5/freq - 15p} {1/freq})
-Vdiv_n div_in_n 0 pulse({vdd} {vdd - divide * vdd/4} 0.1n 15p 15p {0.5/freq - 15p} {1/freq})
-Xdiv_clock div_in div_in_n div_clk div_clk_n vrfp vrfn vdd 0 cml_buf_x1
-Xdiv q_div_n q_div div_clk div_clk_n q_div q_div_n vrfp vrfn vdd 0 cml_dff
-Xdiv_load1 q_div q_div_n div_out1 div_out1_n vrfp vrfn vdd 0 cml_buf_x1
-Xdiv_load2 q_div q_div_n div_out2 div_out2_n vrfp vrfn vdd 0 cml_buf_x1
-Xdiv_load3 q_div q_div_n div_out3 div_out3_n vrfp vrfn vdd 0 cml_buf_x1
-Xdiv_load4 q_div q_div_n div_out4 div_out4_n vrfp vrfn vdd 0 cml_buf_x1
-
 * the operating point holds Q at 1, and the slave keeps that state once the transient frees it;
-* the divider's loop is symmetric, so its operating point would sit metastable with Q = Q_N
-.ic v(q)={vdd} v(q_n)={vdd - vdd/4} v(q_div)={vdd} v(q_div_n)={vdd - vdd/4}
-.nodeset v(xdut.m)={vdd - vdd/4} v(xdut.m_n)={vdd} v(xdiv.m)={vdd - vdd/4} v(xdiv.m_n)={vdd}
+* in a trial the loop is symmetric, so without .ic it would sit metastable with Q = Q_N
+.ic v(q)={vdd} v(q_n)={vdd - vdd/4}
+.nodeset v(xdut.m)={vdd - vdd/4} v(xdut.m_n)={vdd}
 
 .control
 set num_threads=1
@@ -84,9 +84,20 @@ let delay_rise = q_rise - clock_rise
 let delay_ps = 1e12 * (delay_rise gt delay_fall ? delay_rise : delay_fall)
 print delay_ps
 
-* divide-by-2 rate by bisection between 0.66 / t_d and 0.98 / t_d, five steps, with the swing
-* circuit held still: a trial passes when Q - Q_N changes sign between each two of eight rising
-* clock edges after the fourth and stands at least a third of the DC swing from zero before each
+* clock input load: the charge into CLK over its rise at 2 ns and its fall at 4.5 ns, over CLK's
+* swing on both, each window closing before D moves
+meas tran charge_rise integ i(vpin) from=1.95n to=2.45n
+meas tran charge_fall integ i(vpin) from=4.45n to=4.95n
+meas tran clock_low_1 find v(clk) at=1.95n
+meas tran clock_high_1 find v(clk) at=2.45n
+meas tran clock_high_2 find v(clk) at=4.45n
+meas tran clock_low_2 find v(clk) at=4.95n
+let clock_input_ff = 1e15 * (charge_rise - charge_fall) / (clock_high_1 - clock_low_1 + clock_high_2 - clock_low_2)
+print clock_input_ff
+
+* divide-by-2 rate by bisection between 0.66 / t_d and 0.98 / t_d, five steps: a trial passes
+* when Q - Q_N changes sign between each two of eight rising clock edges after the fourth and
+* stands at least a third of the DC swing from zero before each
 setplot const
 let settled = tran1.swing / 3
 let low_ghz = 660 / tran1.delay_ps
@@ -108,7 +119,7 @@ if tran1.delay_ps gt 0
     alterparam freq = $&trial_hz
     reset
     tran 1p $&stop 0 $&step
-    let difference = v(q_div) - v(q_div_n)
+    let difference = v(q) - v(q_n)
     let divides = 1
     let sample_at = const.from
     meas tran previous find difference at=$&sample_at

@@ -27,8 +27,9 @@ STEPS = 7
 BUILT = {"sample": 4, "hold": 4, "clock": 4, "tail": 4, "finger": 1.2,
          "load": (0.84, 0.26, 2), "drive": "data"}
 
-# clock buffer inside the flip-flop: pair fingers of 0.6/0.13 um, PMOS loads (w, l, m) on VRFP
-BUFFER = {"pair": 2, "tail": 4, "load": (0.8, 0.26, 2)}
+# clock buffer inside the flip-flop: pair fingers (count a side, width in um) of length 0.13 um,
+# PMOS loads (w, l, m) on VRFP
+BUFFER = {"pair": 2, "finger": 0.6, "tail": 4, "load": (0.8, 0.26, 2)}
 
 
 def candidate(**changes):
@@ -97,6 +98,28 @@ CANDIDATES = {
     "x_latch_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.7, 0.26, 2)), extracted=("latch",)),
     "x_latch_w65": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.65, 0.26, 2)), extracted=("latch",)),
     "x_latch_w8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.8, 0.26, 2)), extracted=("latch",)),
+    # the clock buffer's pair widened to lift its tail out of triode (design review G3)
+    "x_latch_p4": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, load=(0.6, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=0.8, load=(0.6, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f10": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.6, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p3f10": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=3, finger=1.0, load=(0.6, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f10_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f10_w8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.8, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f8_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=0.8, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p3f8_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=3, finger=0.8, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p3f10_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=3, finger=1.0, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f10_w65": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.65, 0.26, 2)), extracted=("latch",)),
+    "x_latch_p4f115_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.15, load=(0.7, 0.26, 2)), extracted=("latch",)),
+    # the clock buffer as rebuilt, with four 1/0.13 um fingers a side in its pair
+    "b334_p4f10": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.6, 0.26, 2))),
+    "b334_p4f10_four": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.6, 0.26, 2)), neighbours=3),
+    "b334_p4f8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=0.8, load=(0.6, 0.26, 2))),
+    "b334_p3f10": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=3, finger=1.0, load=(0.6, 0.26, 2))),
+    "b334_p4f10_w65": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.65, 0.26, 2))),
+    "b334_p4f10_w8": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.8, 0.26, 2))),
+    "b334_p4f10_w7": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.7, 0.26, 2))),
+    "b334_p4f10_w7_four": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, pair=4, finger=1.0, load=(0.7, 0.26, 2)), neighbours=3),
     # four flip-flops on one clock net driven by one cml_buf_x1, as in div10
     "a444_four": candidate(neighbours=3),
     "b334_w6_four": candidate(sample=3, hold=3, clock=4, drive="buffer", buffer=dict(BUFFER, load=(0.6, 0.26, 2)), neighbours=3),
@@ -166,8 +189,8 @@ def clock_buffer(name, b, shifted):
     top = "top" if shifted else "VDD"
     lines = [
         f".subckt {name} A A_N Y Y_N VRFP VRFN VDD VSS",
-        nmos("XM1", "Y_N", "A", "tail", 0.6, 0.13, b["pair"]),
-        nmos("XM2", "Y", "A_N", "tail", 0.6, 0.13, b["pair"]),
+        nmos("XM1", "Y_N", "A", "tail", b["finger"], 0.13, b["pair"]),
+        nmos("XM2", "Y", "A_N", "tail", b["finger"], 0.13, b["pair"]),
         nmos("XM3", "tail", "VRFN", "VSS", 2, 1, b["tail"]),
         f"XM4 Y_N VRFP {top} VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
         f"XM5 Y VRFP {top} VDD sg13_lv_pmos w={w}u l={l}u ng=1 m={m}",
@@ -388,6 +411,132 @@ print divides
 """
 
 
+# flip-flops on the clock of one cml_buf_x1, each a divider with four cml_buf_x1 loads
+TREE = """divide-by-2 trial of {count} flip-flops on one clock net
+{header}.include {root}/build/extracted/cml_dff.spice
+.param freq={freq}
+Vdd vdd 0 {{vdd}}
+Xbias vrfp vrfn vdd 0 cml_bias
+Vdiv div_in 0 pulse({{vdd - vdd/4}} {{vdd}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
+Vdiv_n div_in_n 0 pulse({{vdd}} {{vdd - vdd/4}} 0.1n 15p 15p {{0.5/freq - 15p}} {{1/freq}})
+Xclock div_in div_in_n clk clk_n vrfp vrfn vdd 0 cml_buf_x1
+{flops}
+.control
+set num_threads=1
+tran 1p {stop} 0 {step}
+let divides = 1
+let dividing = 0
+{checks}
+print divides dividing
+.endc
+.end
+"""
+
+TREE_FLOP = """Xflop{k} q{k}_n q{k} clk clk_n q{k} q{k}_n vrfp vrfn vdd 0 cml_dff
+Xload{k}a q{k} q{k}_n out{k}a out{k}a_n vrfp vrfn vdd 0 cml_buf_x1
+Xload{k}b q{k} q{k}_n out{k}b out{k}b_n vrfp vrfn vdd 0 cml_buf_x1
+Xload{k}c q{k} q{k}_n out{k}c out{k}c_n vrfp vrfn vdd 0 cml_buf_x1
+Xload{k}d q{k} q{k}_n out{k}d out{k}d_n vrfp vrfn vdd 0 cml_buf_x1
+.ic v(q{k})={{vdd}} v(q{k}_n)={{vdd - vdd/4}}
+.nodeset v(xflop{k}.m)={{vdd - vdd/4}} v(xflop{k}.m_n)={{vdd}}
+"""
+
+# the divider's trial of each flip-flop, as in DIVIDER
+TREE_CHECK = """let difference = v(q{k}) - v(q{k}_n)
+let passes = 1
+let sample_at = {first}
+meas tran previous find difference at=$&sample_at
+meas tran settled find difference at=0.09n
+let settled = abs(settled) / 3
+if abs(previous) lt settled
+  let passes = 0
+end
+repeat 7
+  let sample_at = sample_at + {period}
+  meas tran next find difference at=$&sample_at
+  if previous * next ge 0
+    let passes = 0
+  end
+  if abs(next) lt settled
+    let passes = 0
+  end
+  let previous = next
+end
+let dividing = dividing + passes
+let divides = divides * passes
+"""
+
+
+def tree_deck(count, corner, ghz, seed=None):
+    hz = ghz * 1e9
+    timing = dict(first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
+    return TREE.format(
+        count=count, header=header(corner, seed), root=ROOT, freq=f"{hz:.6g}",
+        stop=f"{0.1e-9 + 12 / hz:.6g}", step=f"{1 / hz / 25:.6g}",
+        flops="".join(TREE_FLOP.format(k=k) for k in range(count)),
+        checks="".join(TREE_CHECK.format(k=k, **timing) for k in range(count)),
+    )
+
+
+def tree(count, corner, ghz, seed=None):
+    """How many of count extracted flip-flops on one cml_buf_x1's clock divide at ghz."""
+    folder = ROOT / "build/study/clock_drive/tree" / f"{count}_{corner}_{ghz:g}_{seed or 'nominal'}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    figures = run(tree_deck(count, corner, ghz, seed), folder, ["divides", "dividing"])
+    return int(figures["dividing"])
+
+
+# the clock buffer alone at rest, driven by a cml_buf_x1 and loaded by the clock pairs of one
+# flip-flop, as in benches/cml_clkbuf.sp
+BUFFER_LEVELS = """clock buffer levels and tail margin at rest
+{header}{cells}
+Vdd vdd 0 {{vdd}}
+Vdut vdd_dut 0 {{vdd}}
+Xbias vrfp vrfn vdd 0 cml_bias
+Vsel sel 0 0
+Bin in 0 V = {{vdd}} - {{vdd}}/4 + {{vdd}}/4 * v(sel)
+Bin_n in_n 0 V = {{vdd}} - {{vdd}}/4 * v(sel)
+Xdriver in in_n a a_n vrfp vrfn vdd 0 cml_buf_x1
+Xdut a a_n clk clk_n vrfp vrfn vdd_dut 0 probe_clock
+Vd d 0 {{vdd}}
+Vd_n d_n 0 {{vdd - vdd/4}}
+Xmaster d d_n clk_n clk m m_n vrfp vrfn vdd 0 probe_latch
+Xslave m m_n clk clk_n q q_n vrfp vrfn vdd 0 probe_latch
+Etail c_tail 0 xdut.tail 0 1
+Evrfn c_vrfn 0 vrfn 0 1
+XC3 c_tail c_vrfn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m={buffer_tail} mm_ok=0
+
+.control
+set num_threads=1
+save all @n.xc3.nsg13_lv_nmos[vdss]
+dc Vsel 0 1 1
+let tail_m = v(xdut.tail) - @n.xc3.nsg13_lv_nmos[vdss]
+let buffer_tail_margin_mv = 1000 * vecmin(tail_m)
+let swing_clk = v(clk)[1] - v(clk)[0]
+let swing_clk_n = v(clk_n)[0] - v(clk_n)[1]
+let buffer_swing_mv = 1000 * (swing_clk lt swing_clk_n ? swing_clk : swing_clk_n)
+let buffer_low_mv = 1000 * v(clk)[0]
+print buffer_tail_margin_mv buffer_swing_mv buffer_low_mv
+.endc
+.end
+"""
+
+BUFFER_FIGURES = ("buffer_tail_margin_mv", "buffer_swing_mv", "buffer_low_mv")
+
+
+def buffer_levels(name, corner):
+    """The clock buffer's tail margin and swing at rest, for a candidate with a schematic buffer."""
+    c = CANDIDATES[name]
+    if c["drive"] != "buffer" or "clock" in c.get("extracted", ()):
+        raise StudyError(f"{name} has no schematic clock buffer")
+    folder = ROOT / "build/study/clock_drive" / name / corner / "buffer"
+    if folder.exists():
+        shutil.rmtree(folder)
+    figures = run(fill(BUFFER_LEVELS, c, corner, buffer_tail=c["buffer"]["tail"]), folder, BUFFER_FIGURES)
+    return {"candidate": name, "corner": corner, **{k: round(v, 2) for k, v in figures.items()}}
+
+
 class StudyError(Exception):
     pass
 
@@ -463,7 +612,13 @@ def fill(template, c, corner, seed=None, **extra):
 
 def flop(c):
     if "dff" in c.get("extracted", ()):
-        return "Xflop q_n q clk_out clk_out_n q q_n vrfp vrfn vdd 0 cml_dff"
+        lines = ["Xflop q_n q clk_out clk_out_n q q_n vrfp vrfn vdd 0 cml_dff"]
+        # more flip-flops on the same clock net, their data held still
+        lines += [f"Xflop{other} vdd still clk_out clk_out_n q{other} q{other}_n vrfp vrfn vdd 0 cml_dff"
+                  for other in range(c.get("neighbours", 0))]
+        if c.get("neighbours"):
+            lines.append("Vstill still 0 {vdd - vdd/4}")
+        return "\n".join(lines)
     slave = "probe_slave" if "slave" in c else "probe_latch"
     gate = tail_gate(c)[0]
     lines = [
@@ -489,16 +644,33 @@ LEVEL_FIGURES = ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv
                  "latch_units", "clock_units")
 
 
+def divides(c, corner, folder, ghz, seed=None):
+    hz = ghz * 1e9
+    deck = fill(DIVIDER, c, corner, seed=seed, freq=f"{hz:.6g}", stop=f"{0.1e-9 + 12 / hz:.6g}",
+                step=f"{1 / hz / 25:.6g}", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
+    return run(deck, folder, ["divides"])["divides"] > 0
+
+
 def divide_rate(c, corner, folder):
     count = iter(range(STEPS))
+    return bisect(lambda trial: divides(c, corner, folder / f"divide_{next(count)}", trial))
 
-    def passes(trial):
-        hz = trial * 1e9
-        deck = fill(DIVIDER, c, corner, freq=f"{hz:.6g}", stop=f"{0.1e-9 + 12 / hz:.6g}",
-                    step=f"{1 / hz / 25:.6g}", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
-        return run(deck, folder / f"divide_{next(count)}", ["divides"])["divides"] > 0
 
-    return bisect(passes)
+def failing_seeds(verdicts):
+    """The seeds whose trial failed, from (seed, verdict) pairs; no verdict at all fails."""
+    verdicts = list(verdicts)
+    if not verdicts:
+        raise StudyError("no trials")
+    return [seed for seed, verdict in verdicts if not verdict]
+
+
+def divides_at(name, corner, ghz, seed):
+    """One trial of candidate name at ghz, nominal where seed is None."""
+    c = CANDIDATES[name]
+    folder = ROOT / "build/study/clock_drive" / name / corner / f"at_{ghz:g}_{seed or 'nominal'}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    return divides(c, corner, folder, ghz, seed)
 
 
 def probe(name, corner, samples):
@@ -530,6 +702,10 @@ def main():
     parser.add_argument("candidates", nargs="*")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--at", type=float, help="one divide-by-2 trial at this rate in GHz, per sample")
+    parser.add_argument("--buffer", action="store_true", help="the clock buffer's tail margin and swing at rest")
+    parser.add_argument("--tree", action="store_true",
+                        help="the candidates are counts of extracted flip-flops on one cml_buf_x1's clock")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--list", action="store_true")
     args = parser.parse_args()
@@ -537,10 +713,39 @@ def main():
         for name, c in CANDIDATES.items():
             print(name, c)
         return 0
-    unknown = [n for n in args.candidates if n not in CANDIDATES]
+    unknown = [] if args.tree else [n for n in args.candidates if n not in CANDIDATES]
     if unknown or not args.candidates:
         parser.error(f"unknown candidates {unknown}" if unknown else "name a candidate")
     corners = args.corner or ["slow"]
+    if args.buffer:
+        jobs = [(n, c) for n in args.candidates for c in corners]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            for result in pool.map(buffer_levels, *zip(*jobs)):
+                print(" ".join(f"{k}={v}" for k, v in result.items()), flush=True)
+        return 0
+    if args.tree:
+        if not args.at:
+            parser.error("--tree needs --at")
+        counts = [int(n) for n in args.candidates]
+        seeds = list(range(1, args.samples + 1)) if args.samples else [None]
+        jobs = [(n, c, args.at, s) for n in counts for c in corners for s in seeds]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            for (count, corner, ghz, seed), dividing in zip(jobs, pool.map(tree, *zip(*jobs))):
+                print(f"flip-flops={count} corner={corner} at_ghz={ghz} seed={seed or 'nominal'} dividing={dividing}",
+                      flush=True)
+        return 0
+    if args.at:
+        seeds = list(range(1, args.samples + 1)) if args.samples else [None]
+        jobs = [(n, c, args.at, s) for n in args.candidates for c in corners for s in seeds]
+        with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+            verdicts = list(pool.map(divides_at, *zip(*jobs)))
+        for name in args.candidates:
+            for corner in corners:
+                mine = [(job[3], v) for job, v in zip(jobs, verdicts) if job[:2] == (name, corner)]
+                failed = failing_seeds(mine)
+                print(f"candidate={name} corner={corner} at_ghz={args.at} trials={len(mine)} "
+                      f"divide={len(mine) - len(failed)} failed={failed}", flush=True)
+        return 0
     jobs = [(n, c) for n in args.candidates for c in corners]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         for result in pool.map(probe, *zip(*jobs), [args.samples] * len(jobs)):

@@ -542,7 +542,10 @@ def measure_capacitances(files, buffer, crossing):
 
 
 # the buffer's rows in signoff's run, with their units
-MEASURED = {"swing_mv": ("buf_swing", "mV"), "delay_ps": ("buf_delay", "ps"), "toggle_ghz": ("buf_toggle", "GHz")}
+MEASURED = {
+    "swing_mv": ("buf_swing", "mV"), "delay_ps": ("buf_delay", "ps"), "toggle_ghz": ("buf_toggle", "GHz"),
+    "input_ff": ("buf_input_capacitance", "fF"),
+}
 
 
 def measured_figures():
@@ -578,10 +581,15 @@ def hand_check():
     }
     capacitance = sum(parts.values())
     tau = load * capacitance
+    # one cml_buf_x1 input, as the fanout's share of C_L
+    one_input = fanout["wiring"] + fanout["gate_drain"] + fanout["gate_source"] + fanout["channel"] + fanout["junction"]
     wire = max(wire_resistance(buffer, "Y"), wire_resistance(buffer, "A"))
     return {
         "measured": measured,
-        "hand": {"swing_mv": 1e3 * tail * load, "delay_ps": 1e12 * 0.69 * tau, "toggle_ghz": 1e-9 / (4 * tau * math.atanh(2 / 3))},
+        "hand": {
+            "swing_mv": 1e3 * tail * load, "delay_ps": 1e12 * 0.69 * tau, "toggle_ghz": 1e-9 / (4 * tau * math.atanh(2 / 3)),
+            "input_ff": 1e15 * one_input,
+        },
         "parts": {
             "tail_ua": bench["tail_ua"], "load_ohm": load, "low_level_ohm": low_level, "wire_ohm": wire,
             "load_ff": 1e15 * capacitance, "tau_ps": 1e12 * tau,

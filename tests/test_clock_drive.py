@@ -61,3 +61,34 @@ def test_printed_figures_are_read():
 def test_missing_or_garbled_figure_fails(output):
     with pytest.raises(StudyError):
         clock_drive.read_figures(output, ["swing_mv", "divides"])
+
+
+# trials over samples
+@pytest.mark.parametrize("verdicts, expected", [
+    ([(1, True), (2, False), (3, True)], [2]),
+    ([(3, False), (1, True), (2, False)], [3, 2]),
+    ([(None, True)], []),
+])
+def test_failing_seeds_in_either_order(verdicts, expected):
+    assert clock_drive.failing_seeds(verdicts) == expected
+
+
+def test_no_trials_fail():
+    with pytest.raises(StudyError):
+        clock_drive.failing_seeds([])
+
+
+# flip-flops on one clock net
+def test_the_tree_deck_holds_and_judges_every_flip_flop():
+    deck = clock_drive.tree_deck(3, "slow", 1.5)
+    assert deck.count(" cml_dff\n") == 3
+    assert deck.count("let dividing = dividing + passes") == 3
+    assert "Xflop3" not in deck
+    assert ".param freq=1.5e+09" in deck
+
+
+def test_the_buffer_levels_need_a_schematic_clock_buffer():
+    with pytest.raises(StudyError):
+        clock_drive.buffer_levels("a444", "slow")
+    with pytest.raises(StudyError):
+        clock_drive.buffer_levels("x_clock", "slow")

@@ -25,7 +25,7 @@ def toggle():
 
 # listed as handcheck:dff_toggle in signoff/pending
 @pytest.mark.xfail(strict=True, reason="1 / (2 t_d) of the latch alone leaves out the edges of the clock from cml_clkbuf, "
-                   "and reads 1.69 times the divide-by-2 rate at typ")
+                   "and reads 1.71 times the divide-by-2 rate at typ")
 def test_divider_rate_matches_latch_delay(toggle):
     assert within(toggle["measured_ghz"], toggle["hand_ghz"]), togglecheck.summary(toggle)
 

@@ -10,7 +10,7 @@ from handcheck import (
 
 CASES = os.path.join(handcheck.ROOT, "tests", "cases")
 BENCH_NAMES = ["tail_ua", "y_high", "y_low", "input_crossing"]
-UNITS = {"swing_mv": "mV", "delay_ps": "ps", "toggle_ghz": "GHz"}
+UNITS = {"swing_mv": "mV", "delay_ps": "ps", "toggle_ghz": "GHz", "input_ff": "fF"}
 
 
 def case(name):
@@ -41,7 +41,7 @@ def describe(parts):
     )
 
 
-@pytest.mark.parametrize("figure", ["swing_mv", "delay_ps", "toggle_ghz"])
+@pytest.mark.parametrize("figure", ["swing_mv", "delay_ps", "toggle_ghz", "input_ff"])
 def test_buffer_matches_hand(buffer, figure):
     measured = buffer["measured"][figure]
     hand = buffer["hand"][figure]

@@ -30,12 +30,12 @@ MISSES = {
 for kind in ("holding, D equal to Q", "holding, D opposite Q"):
     MISSES.update({
         (kind, "source"): DIODE_FIT,
-        (kind, "tail"): DIODE_FIT,
         (kind, "vdsat_tail"): SQUARE_LAW_VDSAT,
         (kind, "vdsat_clock"): CLOCK_VDSAT,
         (kind, "clock_margin"): CLOCK_VDSAT,
         (kind, "headroom"): CLOCK_VDSAT,
     })
+MISSES["holding, D equal to Q", "tail"] = DIODE_FIT
 COMPARED = [
     pytest.param(kind, level, marks=pytest.mark.xfail(reason=MISSES[kind, level], strict=True)) if (kind, level) in MISSES else (kind, level)
     for kind in KINDS for level in LEVELS

@@ -333,7 +333,16 @@ pub enum Figure {
     Power(&'static str),
     /// The char run's delay at a fanout.
     Delay(f64),
+    /// An input's capacitance in fF from a spec row, beside the kit cell's pin of that name.
+    Input(&'static str, &'static str),
+    /// A spec row's capacitance in cml_buf_x1 inputs, over buf_input_capacitance at its corner.
+    Units(&'static str),
+    /// How many samples of a mismatch row of 1 or 0 passed.
+    Passes(&'static str),
 }
+
+/// The row whose capacitance is one cml_buf_x1 input.
+pub const UNIT_INPUT: &str = "buf_input_capacitance";
 
 pub struct Row {
     pub label: &'static str,
@@ -375,13 +384,21 @@ pub fn sections() -> Vec<Section> {
                 row("delay A to Y, FO4 (ps)", Delay(4.0)),
                 row("delay A to Y, FO4, sign-off (ps)", Spec("buf_delay", Some(Worse::Higher))),
                 row("toggle rate (GHz)", Spec("buf_toggle", Some(Worse::Lower))),
+                row("input capacitance of A (fF)", Input(UNIT_INPUT, "A")),
             ],
             kit: Some(Kit { cell: "sg13g2_buf_1", output: "X", related: "A" }),
         },
         Section {
             cell: "cml_clkbuf",
-            about: "The clock buffer inside cml_dff. At rest its outputs swing about VDD/2 for cml_latch's clock pins, and less at speed (design review K3, K4). It has no bench of its own, since the latch and flip-flop benches measure it in place.",
-            rows: vec![],
+            about: "The clock buffer inside cml_dff, driven by a cml_buf_x1 and loaded by the clock pairs of one cml_dff. At rest its outputs swing about 0.4 VDD for cml_latch's clock pins, and less at speed (design review K4).",
+            rows: vec![
+                row("clock swing at rest (mV)", Spec("clkbuf_clock_swing", None)),
+                row("tail margin (mV)", Spec("clkbuf_tail_margin", Some(Worse::Lower))),
+                row("supply current (uA)", Spec("clkbuf_supply_current", None)),
+                row("static power (uW)", Power("clkbuf_supply_current")),
+                row("input capacitance of A (fF)", Input("clkbuf_input_capacitance", "A")),
+                row("input capacitance of A (cml_buf_x1 inputs)", Units("clkbuf_input_capacitance")),
+            ],
             kit: None,
         },
         Section {
@@ -413,6 +430,9 @@ pub fn sections() -> Vec<Section> {
                 row("delay CLK to Q, FO4 (ps)", Delay(4.0)),
                 row("divide-by-2 rate (GHz)", Spec("dff_toggle", Some(Worse::Lower))),
                 row("sg13g2_dfrbp_1 divide-by-2 rate (GHz)", Spec("dff_kit_toggle", None)),
+                row("samples dividing at 2.0 GHz (typ) and 1.5 GHz (slow)", Passes("dff_divides_mismatch")),
+                row("input capacitance of CLK (fF)", Input("dff_clock_capacitance", "CLK")),
+                row("input capacitance of CLK (cml_buf_x1 inputs)", Units("dff_clock_capacitance")),
             ],
             kit: Some(Kit { cell: "sg13g2_dfrbp_1", output: "Q", related: "CLK" }),
         },
@@ -459,7 +479,8 @@ impl Inputs {
     /// One corner's figure of a row; a row of samples has none.
     fn figure(&self, cell: &str, figure: Figure, corner: &str) -> Result<f64, String> {
         match figure {
-            Figure::Spec(name, _) => self.values.get(name, corner),
+            Figure::Spec(name, _) | Figure::Input(name, _) => self.values.get(name, corner),
+            Figure::Units(name) => Ok(self.values.get(name, corner)? / self.values.get(UNIT_INPUT, corner)?),
             Figure::Power(name) => {
                 let vdd = self.vdd.get(corner).ok_or_else(|| format!("no VDD at {corner}"))?;
                 Ok(vdd * self.values.get(name, corner)?)
@@ -469,7 +490,7 @@ impl Inputs {
                 .get(&(cell.to_string(), corner.to_string()))
                 .ok_or_else(|| format!("no char results of {cell} at {corner}"))?
                 .at(fanout),
-            Figure::Samples(name) => Err(format!("{name} has samples, not one figure")),
+            Figure::Samples(name) | Figure::Passes(name) => Err(format!("{name} has samples, not one figure")),
         }
     }
 }
@@ -500,6 +521,17 @@ fn rst_table(header: &[String], rows: &[Vec<String>]) -> String {
     out.push_str(&rule);
     out.push('\n');
     out
+}
+
+/// "N of M" for the samples of a row of 1 or 0; any other value fails.
+pub fn passes(samples: &[f64]) -> Result<String, String> {
+    if let Some(odd) = samples.iter().find(|&&x| x != 0.0 && x != 1.0) {
+        return Err(format!("a sample of {odd} where 1 or 0 was expected"));
+    }
+    if samples.is_empty() {
+        return Err("no samples".into());
+    }
+    Ok(format!("{} of {}", samples.iter().filter(|&&x| x == 1.0).count(), samples.len()))
 }
 
 /// `git describe --always --dirty` in words.
@@ -581,6 +613,7 @@ pub fn page(inputs: &Inputs) -> Result<(String, Vec<(String, String)>), String> 
                         let most = samples.iter().copied().fold(f64::NEG_INFINITY, f64::max);
                         format!("{} to {}", number(least), number(most))
                     }
+                    Figure::Passes(name) => passes(&inputs.values.samples(name, corner)?)?,
                     _ => number(inputs.figure(cell, r.figure, corner)?),
                 });
             }
@@ -597,10 +630,14 @@ pub fn page(inputs: &Inputs) -> Result<(String, Vec<(String, String)>), String> 
                 }
                 None => String::new(),
             });
-            if let Some((_, by_corner)) = &kit {
-                for (arc, inverter, leakage_pw) in by_corner {
+            if let Some((k, by_corner)) = &kit {
+                for (corner, (arc, inverter, leakage_pw)) in CORNERS.iter().zip(by_corner) {
                     cells.push(match r.figure {
                         Figure::Delay(n) => format!("{} (K)", number(arc.delay_ps(n * inverter))),
+                        Figure::Input(_, pin) => {
+                            let lib = inputs.kit.get(*corner).ok_or_else(|| format!("no kit Liberty at {corner}"))?;
+                            format!("{} (K)", number(1e3 * kit_capacitance(lib, k.cell, pin)?))
+                        }
                         Figure::Power(_) => format!("{} (K)", number(leakage_pw * 1e-6)),
                         _ => String::new(),
                     });
@@ -739,6 +776,38 @@ mod tests {
         let slew = 0.01 + 9.0 * (load - 0.001);
         let rise = cell.rise.at(slew, load);
         assert!((cell.delay_ps(load) - 1e3 * rise).abs() < 1e-9);
+    }
+
+    #[test]
+    fn passing_samples_are_counted_and_odd_ones_fail() {
+        assert_eq!(passes(&[1.0, 0.0, 1.0]), Ok("2 of 3".to_string()));
+        assert_eq!(passes(&[0.0, 1.0, 1.0]), Ok("2 of 3".to_string()));
+        assert!(passes(&[1.0, 0.5]).is_err());
+        assert!(passes(&[]).is_err());
+    }
+
+    #[test]
+    fn a_capacitance_in_buffer_inputs_divides_by_the_buffer_at_its_corner() {
+        let values = read_values(
+            "row,where,value,unit,netlist\n\
+             buf_input_capacitance,typ,2.5,fF,layout\n\
+             buf_input_capacitance,slow,2.0,fF,layout\n\
+             clkbuf_input_capacitance,typ,10.0,fF,layout\n\
+             clkbuf_input_capacitance,slow,9.0,fF,layout\n",
+        )
+        .unwrap();
+        let inputs = Inputs {
+            values,
+            report: Report { verdict: "OPEN".into(), areas: BTreeMap::new() },
+            fanouts: BTreeMap::new(),
+            kit: BTreeMap::new(),
+            vdd: BTreeMap::new(),
+            run: "6b0deed".into(),
+        };
+        let units = Figure::Units("clkbuf_input_capacitance");
+        assert_eq!(inputs.figure("cml_clkbuf", units, "typ"), Ok(4.0));
+        assert_eq!(inputs.figure("cml_clkbuf", units, "slow"), Ok(4.5));
+        assert!(inputs.figure("cml_clkbuf", Figure::Units("dff_clock_capacitance"), "typ").is_err());
     }
 
     #[test]

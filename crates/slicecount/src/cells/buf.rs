@@ -7,22 +7,37 @@ use crate::route::to_track;
 use crate::rules::*;
 use crate::slice::*;
 
-/// Finger widths and lengths in nm; cells/cml_buf_x1.spice gives the devices they add up to.
+/// Finger widths and lengths in nm, and the pair's fingers a side; cells/cml_buf_x1.spice gives
+/// the devices they add up to.
 pub struct Sizes {
     pub pair_w: i64,
     pub pair_l: i64,
+    pub pair_fingers: usize,
     pub tail_w: i64,
     pub tail_l: i64,
     pub load_w: i64,
     pub load_l: i64,
+    /// Span of the input pins, which holds the Via1 on the pair's gate bar.
+    pub input_pin: (i64, i64),
 }
 
 /// Two fingers a side in the pair and the loads, four in the tail.
-pub const X1: Sizes = Sizes { pair_w: 600, pair_l: 130, tail_w: 2000, tail_l: 1000, load_w: 800, load_l: 260 };
+pub const X1: Sizes = Sizes {
+    pair_w: 600,
+    pair_l: 130,
+    pair_fingers: 2,
+    tail_w: 2000,
+    tail_l: 1000,
+    load_w: 800,
+    load_l: 260,
+    input_pin: (3400, 4600),
+};
 
-/// The flip-flop's clock buffer: the loads narrower than the pair's, so that the clock swings about
-/// VDD/2 and the clock pair it drives steers the whole tail.
-pub const CLOCK: Sizes = Sizes { load_w: 600, ..X1 };
+/// The flip-flop's clock buffer: loads narrower than the buffer's, so that the clock swings about
+/// 0.4 VDD and the clock pair it drives steers the whole tail, and a pair of four wider fingers a
+/// side, whose lower VGS keeps the tail saturated. The taller pair puts the input pins above the
+/// drains' Via1 pads.
+pub const CLOCK: Sizes = Sizes { pair_w: 1000, pair_fingers: 4, load_w: 700, input_pin: (4500, 5820), ..X1 };
 
 pub const STEPS: i64 = 13;
 
@@ -35,9 +50,11 @@ const A_N_TRACK: i64 = 9;
 /// Contact span on each tail bar, which keeps the bars' Metal1 clear of the S columns.
 const TAIL_PAD: i64 = 700;
 
-/// Pin spans, each long enough to hold a Via2 on three Metal3 tracks.
-const INPUT_PIN: (i64, i64) = (3400, 4600);
+/// Output pin span, long enough to hold a Via2 on three Metal3 tracks.
 const OUTPUT_PIN: (i64, i64) = (3900, 5900);
+
+/// Height of the drains' Via1 above the pair's lower edge, below the input pins.
+const DRAIN_VIA: i64 = 300;
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -67,14 +84,19 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
     let tail_pad_top = tail.activ().y1 + BAR_CONT_GAP + CNT_A.value / 2 + V1_A.value / 2 + V1_C.value;
     let bus = (tail_pad_top + M1_B.value, tail_pad_top + M1_B.value + M1_A.value + GRID.value * 2);
 
-    // pair S Y_N S Y S, A on the first two fingers and A_N on the last two; its gate endcaps keep
-    // the poly space from the tail's bars
+    // pair S Y_N S .. Y S, A on the first half of the fingers and A_N on the second; its gate
+    // endcaps keep the poly space from the tail's bars
     let pair_y = tail.activ().y1 + GAT_D.value + crate::devices::BAR_HEIGHT + GAT_B.value + GAT_C.value;
-    let mut pair = Strip::new(sizes.pair_w, 0, pair_y, Side::Above).chain(
-        &["S", "Y_N", "S", "Y", "S"],
-        &[(sizes.pair_l, "A"), (sizes.pair_l, "A"), (sizes.pair_l, "A_N"), (sizes.pair_l, "A_N")],
-    );
-    pair.x = centre - (pair.sd_x(2) - pair.x);
+    let (columns, gates) = pair_chain(sizes);
+    let mut pair = Strip::new(sizes.pair_w, 0, pair_y, Side::Above).chain(&columns, &gates);
+    let last = columns.len() - 1;
+    pair.x = centre - (pair.sd_x(last / 2) - pair.x);
+
+    // a wide finger's lowest contact row brings its drains' Metal1 down near the bus
+    let short = bus.1 + M1_B.value - pair.sd_metal(1).y0;
+    if short > 0 {
+        pair.y += short;
+    }
     assert!(pair.activ().y1 <= NMOS_CEILING);
 
     // loads VDD Y_N VDD Y VDD
@@ -102,13 +124,13 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
         let column = tail.sd_metal(i);
         cell.rect(METAL1, Rect::new(column.x0, column.y0, column.x1, bus.1));
     }
-    for i in [0, 2, 4] {
+    for i in (0..=last).step_by(2) {
         let column = pair.sd_metal(i);
         cell.rect(METAL1, Rect::new(column.x0, bus.0, column.x1, column.y1));
     }
-    let (left, right) = (tail.sd_metal(1), tail.sd_metal(3));
-    assert!(left.x0 <= pair.sd_metal(0).x0 && pair.sd_metal(4).x1 <= right.x1);
-    cell.rect(METAL1, Rect::new(left.x0, bus.0, right.x1, bus.1));
+    let left = tail.sd_metal(1).x0.min(pair.sd_metal(0).x0);
+    let right = tail.sd_metal(3).x1.max(pair.sd_metal(last).x1);
+    cell.rect(METAL1, Rect::new(left, bus.0, right, bus.1));
 
     // bias gates onto their tracks
     for (first, last, _) in tail.runs() {
@@ -129,15 +151,20 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
         }
     }
 
-    // outputs: Via1 on the pair's drain, Metal2 up its track to the load's drain
-    let low = pair.activ().cy();
+    // outputs: Via1 on each of the pair's drains, Metal2 from the outermost along them to its
+    // track and up to the load's drain
+    let low = pair.activ().y0 + DRAIN_VIA;
     let high = load.activ().cy();
-    for (column, load_column, track, net) in [(1, 1, Y_N_TRACK, "Y_N"), (3, 3, Y_TRACK, "Y")] {
-        let (xa, xb) = (pair.sd_x(column), load.sd_x(load_column));
-        lone_via(&mut cell, VIA1, xa, low, (true, false));
-        via(&mut cell, VIA1, xb, high, (false, false));
+    for (load_column, track, net) in [(1, Y_N_TRACK, "Y_N"), (3, Y_TRACK, "Y")] {
+        let drains: Vec<usize> = (0..=last).filter(|&i| pair.columns[i] == net).collect();
+        for &column in &drains {
+            lone_via(&mut cell, VIA1, pair.sd_x(column), low, (true, false));
+        }
         let xt = m2_x(track);
-        m2_path(&mut cell, &[(xa, low), (xt, low), (xt, high), (xb, high)]);
+        let outer = drains.iter().map(|&i| pair.sd_x(i)).max_by_key(|&x| (x - xt).abs()).expect("a drain");
+        let xb = load.sd_x(load_column);
+        via(&mut cell, VIA1, xb, high, (false, false));
+        m2_path(&mut cell, &[(outer, low), (xt, low), (xt, high), (xb, high)]);
         m2_pin(&mut cell, track, OUTPUT_PIN.0, OUTPUT_PIN.1, net);
     }
 
@@ -147,10 +174,26 @@ pub fn layout(name: &str, sizes: &Sizes) -> Cell {
         let x = m2_x(track);
         cell.rect(METAL1, Rect::new(gate.x0.min(x), gate.y0, gate.x1.max(x), gate.y1));
         via(&mut cell, VIA1, x, gate.cy(), (true, false));
-        m2_pin(&mut cell, track, INPUT_PIN.0, INPUT_PIN.1, net);
+        assert!(sizes.input_pin.0 <= gate.cy() && gate.cy() <= sizes.input_pin.1);
+        m2_pin(&mut cell, track, sizes.input_pin.0, sizes.input_pin.1, net);
     }
 
     cell
+}
+
+/// Source/drain nets and gates of the pair: S and Y_N in turn under A, then S and Y under A_N.
+fn pair_chain(sizes: &Sizes) -> (Vec<&'static str>, Vec<(i64, &'static str)>) {
+    assert!(sizes.pair_fingers % 2 == 0, "a side's fingers share their drains in twos");
+    let side = sizes.pair_fingers;
+    let mut columns = vec!["S"];
+    let mut gates = Vec::new();
+    for (net, drain) in [("A", "Y_N"), ("A_N", "Y")] {
+        for finger in 0..side {
+            gates.push((sizes.pair_l, net));
+            columns.push(if finger % 2 == 0 { drain } else { "S" });
+        }
+    }
+    (columns, gates)
 }
 
 #[cfg(test)]
@@ -159,14 +202,27 @@ mod tests {
 
     #[test]
     fn pins_sit_on_their_tracks_and_cross_three_metal3_tracks() {
-        let cell = layout("b", &X1);
-        for (net, track, span) in [("A", A_TRACK, INPUT_PIN), ("A_N", A_N_TRACK, INPUT_PIN), ("Y", Y_TRACK, OUTPUT_PIN), ("Y_N", Y_N_TRACK, OUTPUT_PIN)] {
-            let label = cell.labels.iter().find(|l| l.text == net).unwrap_or_else(|| panic!("no label {net}"));
-            assert_eq!(label.x, m2_x(track), "{net}");
-            let reach = VN_A.value / 2 + MN_C1.value;
-            let inside = (0..18).filter(|&k| m3_y(k) - reach >= span.0 && m3_y(k) + reach <= span.1).count();
-            assert!(inside >= 3, "{net} crosses {inside} tracks");
+        for sizes in [&X1, &CLOCK] {
+            let cell = layout("b", sizes);
+            let input = sizes.input_pin;
+            for (net, track, span) in [("A", A_TRACK, input), ("A_N", A_N_TRACK, input), ("Y", Y_TRACK, OUTPUT_PIN), ("Y_N", Y_N_TRACK, OUTPUT_PIN)] {
+                let label = cell.labels.iter().find(|l| l.text == net).unwrap_or_else(|| panic!("no label {net}"));
+                assert_eq!(label.x, m2_x(track), "{net}");
+                let reach = VN_A.value / 2 + MN_C1.value;
+                let inside = (0..18).filter(|&k| m3_y(k) - reach >= span.0 && m3_y(k) + reach <= span.1).count();
+                assert!(inside >= 3, "{net} crosses {inside} tracks");
+            }
         }
+    }
+
+    #[test]
+    fn pair_chains_alternate_sources_and_drains() {
+        let (columns, gates) = pair_chain(&X1);
+        assert_eq!(columns, ["S", "Y_N", "S", "Y", "S"]);
+        assert_eq!(gates.iter().map(|g| g.1).collect::<Vec<_>>(), ["A", "A", "A_N", "A_N"]);
+        let (columns, gates) = pair_chain(&CLOCK);
+        assert_eq!(columns, ["S", "Y_N", "S", "Y_N", "S", "Y", "S", "Y", "S"]);
+        assert_eq!(gates.iter().filter(|g| g.1 == "A").count(), 4);
     }
 
     #[test]
