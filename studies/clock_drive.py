@@ -385,27 +385,9 @@ Xload4 q q_n out4 out4_n vrfp vrfn vdd 0 cml_buf_x1
 .control
 set num_threads=1
 tran 1p {stop} 0 {step}
-let difference = v(q) - v(q_n)
 let divides = 1
-let sample_at = {first}
-meas tran previous find difference at=$&sample_at
-meas tran settled find difference at=0.09n
-let settled = abs(settled) / 3
-if abs(previous) lt settled
-  let divides = 0
-end
-repeat 7
-  let sample_at = sample_at + {period}
-  meas tran next find difference at=$&sample_at
-  if previous * next ge 0
-    let divides = 0
-  end
-  if abs(next) lt settled
-    let divides = 0
-  end
-  let previous = next
-end
-print divides
+let dividing = 0
+{check}print divides
 .endc
 .end
 """
@@ -441,8 +423,9 @@ Xload{k}d q{k} q{k}_n out{k}d out{k}d_n vrfp vrfn vdd 0 cml_buf_x1
 .nodeset v(xflop{k}.m)={{vdd - vdd/4}} v(xflop{k}.m_n)={{vdd}}
 """
 
-# the divider's trial of each flip-flop, as in DIVIDER
-TREE_CHECK = """let difference = v(q{k}) - v(q{k}_n)
+# the divider's trial of one flip-flop: Q - Q_N changes sign between each two of eight rising clock
+# edges after the fourth and stands at least a third of its DC swing from zero before each
+CHECK = """let difference = v(q{k}) - v(q{k}_n)
 let passes = 1
 let sample_at = {first}
 meas tran previous find difference at=$&sample_at
@@ -474,7 +457,7 @@ def tree_deck(count, corner, ghz, seed=None):
         count=count, header=header(corner, seed), root=ROOT, freq=f"{hz:.6g}",
         stop=f"{0.1e-9 + 12 / hz:.6g}", step=f"{1 / hz / 25:.6g}",
         flops="".join(TREE_FLOP.format(k=k) for k in range(count)),
-        checks="".join(TREE_CHECK.format(k=k, **timing) for k in range(count)),
+        checks="".join(CHECK.format(k=k, **timing) for k in range(count)),
     )
 
 
@@ -646,8 +629,9 @@ LEVEL_FIGURES = ("swing_mv", "clock_swing_mv", "tail_margin_mv", "data_margin_mv
 
 def divides(c, corner, folder, ghz, seed=None):
     hz = ghz * 1e9
+    check = CHECK.format(k="", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
     deck = fill(DIVIDER, c, corner, seed=seed, freq=f"{hz:.6g}", stop=f"{0.1e-9 + 12 / hz:.6g}",
-                step=f"{1 / hz / 25:.6g}", first=f"{0.1e-9 + 4.95 / hz:.6g}", period=f"{1 / hz:.6g}")
+                step=f"{1 / hz / 25:.6g}", check=check)
     return run(deck, folder, ["divides"])["divides"] > 0
 
 
