@@ -11,8 +11,8 @@ of the run made at the commit that adds this page, unless a table names another 
 
 An MCML signal is a pair, X and X_N, whose logic 1 puts X at VDD and X_N at VDD - VDD/4. Every MCML
 input and output of the library takes these levels, with one exception. cml_clkbuf's outputs and
-cml_latch's clock inputs swing from the same high level down to about VDD/2, so that the latch's
-clock pair steers its whole tail. cml_dff holds a cml_clkbuf, so its clock inputs take the MCML
+cml_latch's clock inputs swing from the same high level down to 0.54 to 0.6 VDD, so that the
+latch's clock pair steers its whole tail. cml_dff holds a cml_clkbuf, so its clock inputs take the MCML
 levels, and cml_latch used on its own needs a cml_clkbuf on CLK and CLK_N.
 
 cml_buf_x1
@@ -134,12 +134,12 @@ single-pole model leaves out.
 cml_clkbuf
 ----------
 
-cml_clkbuf is the clock buffer that each cml_dff holds. It is cml_buf_x1 with narrower loads, so
-that at rest its outputs fall about VDD/2 below VDD where a cml_buf_x1's fall VDD/4. The swing
-shrinks with the clock's rate, to 182 mV at 1.9 GHz at slow, and at its low level the loads run
-into saturation and its tail 6 mV into triode at slow (design review K3, K4). Its input takes the
-MCML levels, and its outputs are meant only for the clock pins of cml_latch, whose clock pair
-needs the larger swing to keep the off clock device off.
+cml_clkbuf is the clock buffer that each cml_dff holds. It is cml_buf_x1 with a wider pair and
+narrower loads, so that at rest its outputs fall 0.4 to 0.45 VDD below VDD where a cml_buf_x1's
+fall VDD/4. The swing shrinks with the clock's rate, and the first clock edge after the clock
+rests starts from the larger swing, so it is slower than a running clock's (design review K3, K4,
+P11). Its input takes the MCML levels, and its outputs are meant only for the clock pins of
+cml_latch, whose clock pair needs the larger swing to keep the off clock device off.
 
 =====  =========  ===================================================
 port   direction  function
@@ -154,22 +154,44 @@ VDD    inout      supply
 VSS    inout      ground
 =====  =========  ===================================================
 
-The pair and the tail are those of cml_buf_x1, 1.2/0.13 um and 8/1 um. The loads are 1.2/0.26 um
-in two fingers each, against 1.6/0.26 um, so that at the same VRFP and tail current each output
-drops almost twice as far. The tile is drawn by the buffer's generator with these loads and is
-6.24 um wide (47.2 um\ :sup:`2`), with the buffer's pin tracks. Each load's drain column is
-widened on Metal1 to meet the least Metal1 area, which the narrower diffusion leaves short.
+The tail is that of cml_buf_x1, 8/1 um in four fingers. The pair has four fingers of 1/0.13 um a
+side, against two of 0.6/0.13 um in cml_buf_x1, so that it carries the tail current at a lower VGS
+and its tail stays saturated while the output sits at its low level (design review G3). The loads
+are 1.4/0.26 um in two fingers each, against 1.6/0.26 um, so that at the same VRFP and tail
+current each output drops further, while the loads stay in triode at the low level. The tile is
+drawn by the buffer's generator with these sizes and is 6.24 um wide (47.2 um\ :sup:`2`). Its
+pair strip of eight fingers sits over the tail as the buffer's does, its drains joined in twos on
+Metal2, and each load's drain column is widened on Metal1 to meet the least Metal1 area, which the
+narrower diffusion leaves short. The taller pair puts the input pins higher than the buffer's.
 
-The latch bench reads cml_clkbuf's levels at the clock pins of the latch it drives (sign-off run at
-commit 9a30910).
+=====  =============  ================================================
+pin    Metal2 track   y span (um)
+=====  =============  ================================================
+A      3              4.50 to 5.82
+Y_N    5              3.90 to 5.90
+Y      7              3.90 to 5.90
+A_N    9              4.50 to 5.82
+=====  =============  ================================================
 
-===================================  ========  ========
-figure                               typ       slow
-===================================  ========  ========
-high level (mV)                      1176.8    1048.2
-swing (mV)                           537.0     497.1
-low level, in units of VDD           0.533     0.510
-===================================  ========  ========
+``benches/cml_clkbuf.sp`` drives the clock buffer from a cml_buf_x1 and loads it with the clock
+pairs of one cml_dff, two cml_latch tiles wired as in the flip-flop. It reads the tail margin, the
+levels and the supply from the operating points of both input states, with VDSAT taken from
+copies of the tail and of a load held at the cell's node voltages, and the input capacitance from
+the charge that the driver puts into A over a rising and a falling edge, over A's swing. The
+figures come from the sign-off run of the clean-clone CI at commit 7d6d9a2.
+
+=======================================================  ========  ========
+figure                                                   typ       slow
+=======================================================  ========  ========
+tail margin, VDS - VDSAT of XM3, worse input state (mV)  259.9     118.5
+high level (mV)                                          1196.3    1072.0
+swing at rest (mV)                                       476.8     485.8
+low level, in units of VDD                               0.600     0.543
+load at the low level, VDSAT - VSD (mV)                  24.2      1.4
+supply current (uA)                                      82.70     59.34
+input capacitance of A (fF)                              8.43      7.94
+input capacitance of A, in cml_buf_x1 inputs             3.07      2.99
+=======================================================  ========  ========
 
 cml_bias
 --------
@@ -235,7 +257,7 @@ the PMOS mirror over part of it, and the two MOS capacitors at the right end.
 ==================================================  ==========  ==========
 figure                                              typ         slow
 ==================================================  ==========  ==========
-replica swing, rep_off less rep (mV)               286.9       267.4
+replica swing, rep_off less rep (mV)                286.9       267.4
 start-up after a 10 ns ramp (ns)                    20.6        27.3
 overshoot after the ramp (%)                        0.29        0.04
 settling from the start of a 1 ms ramp (us)         994.5       995.9
@@ -255,7 +277,7 @@ cml_latch is a D latch of two pairs on one tail. While CLK is 1 the sample pair 
 current by D, and while CLK_N is 1 the cross-coupled hold pair keeps Q. The clock pair between
 them and the tail runs in triode as a switch. Its tail is the buffer's, four fingers of 2/1 um, so
 that both mirror the same current from VRFN. CLK and CLK_N take the levels of cml_clkbuf, high at
-an MCML output's high level and low about VDD/2 below VDD, and D and D_N the MCML levels. cml_dff
+an MCML output's high level and low 0.4 to 0.45 VDD below VDD, and D and D_N the MCML levels. cml_dff
 holds the clock buffer, so a flip-flop's clock input is an ordinary MCML input.
 
 =====  =========  =================================================================
@@ -287,8 +309,8 @@ The conducting clock device runs in triode with a V_DS equal to its V_GS less th
 device above it. VRFN gives any tail of the unit current a V_DSAT of 274 mV at the slow corner, so
 the tail keeps 50 mV of margin only while the V_GS of the conducting data device and the V_DS of
 the clock device add up to less than about 0.76 V at 1.08 V. The clock pair keeps four fingers a
-side, which hold its V_DS at 63 to 73 mV at slow, and the sample and hold pairs take three.
-While the clock rests, the off clock device's gate lies about VDD/2 below the on device's, so it
+side, which hold its V_DS at 55 to 65 mV at slow, and the sample and hold pairs take three.
+While the clock rests, the off clock device's gate lies 0.4 to 0.45 VDD below the on device's, so it
 stays off at any tail level the stack reaches, and the pair steers 99.8% of the tail at slow. At
 the flip-flop's working rates the clock's swing falls to that of an MCML clock (design review K4). The operating point of the stack at
 the slow corner, by hand and simulated, and the probes of the clock drive that led to this design,
@@ -347,7 +369,8 @@ The strips name their gate nets and every gate reaches the pin of its net by tha
 ``tests/faults/latch_clock_data.patch`` exchanges clock and data in the layout by changing the
 names on the sample and clock strips.
 
-The figures of cml_latch and cml_dff come from the sign-off run at commit ee46fec. They are taken
+The figures of cml_latch and cml_dff come from the sign-off run of the clean-clone CI at commit
+7d6d9a2. They are taken
 with CLK driven by a cml_clkbuf, D by a cml_buf_x1 and the outputs loaded by four cml_buf_x1
 inputs, in six states with CLK and D at 11, 01, 00, 10, 00 and 01. The swing is the least of the
 open and held swings, the held one with D opposite Q. Each margin is the least over the six
@@ -358,13 +381,13 @@ figures in the columns before (sign-off run at commit b3a9eb2).
 figure                                            typ       slow      typ       slow
                                                   before    before    now       now
 ================================================  ========  ========  ========  ========
-DC output swing, least of open and held (mV)      300.4     288.4     308.4     302.6
-tail margin, VDS - VDSAT of XM7 (mV)              225.5     89.6      205.8     67.6
-data margin, conducting sample or hold (mV)       158.6     118.0     172.8     133.2
-clock margin, conducting clock device (mV)        -159.4    -159.0    -171.1    -167.4
-headroom, least of the three (mV)                 -159.4    -159.0    -171.1    -167.4
-share of the tail steered by the clock pair (%)   97.9      96.2      99.87     99.79
-tail current (uA)                                 81.9      58.8      81.4      58.4
+DC output swing, least of open and held (mV)      300.4     288.4     309.4     304.2
+tail margin, VDS - VDSAT of XM7 (mV)              225.5     89.6      212.1     75.0
+data margin, conducting sample or hold (mV)       158.6     118.0     171.9     131.1
+clock margin, conducting clock device (mV)        -159.4    -159.0    -185.6    -182.9
+headroom, least of the three (mV)                 -159.4    -159.0    -185.6    -182.9
+share of the tail steered by the clock pair (%)   97.9      96.2      99.87     99.76
+tail current (uA)                                 81.9      58.8      81.6      58.5
 ================================================  ========  ========  ========  ========
 
 ``benches/cml_latch_mismatch.sp`` takes the open and held swings of Q and Q_N through four of the
@@ -374,8 +397,8 @@ of the sign-off command.
 ==================================  ================  ================  ================  ================
 30 samples                          typ before        slow before       typ now           slow now
 ==================================  ================  ================  ================  ================
-least and greatest swing (mV)       271.6 to 320.2    253.4 to 314.4    284.7 to 328.4    275.6 to 322.9
-mean and standard deviation (mV)    295.2, 13.6       282.4, 17.1       307.6, 10.6       301.2, 11.5
+least and greatest swing (mV)       271.6 to 320.2    253.4 to 314.4    289.8 to 331.4    278.7 to 327.7
+mean and standard deviation (mV)    295.2, 13.6       282.4, 17.1       306.1, 9.7        300.8, 10.1
 ==================================  ================  ================  ================  ================
 
 cml_dff
@@ -384,8 +407,9 @@ cml_dff
 cml_dff is a flip-flop of a cml_clkbuf and two cml_latch tiles. The master is open while CLK is 0
 and the slave while CLK is 1, so that Q takes D at the rising edge of CLK. Its ports are those of
 cml_latch, but CLK and CLK_N take the MCML levels and load the clock net with one cml_clkbuf input,
-the same pair as a cml_buf_x1 input. The clock buffer inside drives both latches' clock pairs at
-its own levels. The flip-flop draws three tail currents, 3.02 I_B at typ and 3.03 I_B at slow.
+about three cml_buf_x1 inputs (8.67 fF at typ). The clock buffer inside drives both latches' clock
+pairs at its own levels. The flip-flop draws three tail currents, 3.07 I_B at typ and 3.09 I_B at
+slow.
 
 =====  =========  ====================================
 port   direction  function
@@ -427,46 +451,53 @@ The flip-flop's swing is the least over both clock levels, each with D opposite 
 each driven by a cml_buf_x1 and four cml_buf_x1 inputs on Q. Its divide-by-2 rate is found with
 Q_N fed back to D, CLK driven by a cml_buf_x1 from an ideal pulse, and the same four loads, by a
 bisection between 0.66 and 0.98 over the delay from CLK to Q in five steps (the characterisation
-page). That delay now includes the clock buffer's. The kit's sg13g2_dfrbp_1 is searched in the same
+page). Over the 30 mismatch samples, each sample's flip-flop must divide in one trial at 2.0 GHz
+at typ and 1.5 GHz at slow (row dff_divides_mismatch). That delay now includes the clock buffer's. The kit's sg13g2_dfrbp_1 is searched in the same
 sign-off run by ``benches/cml_dff_kit.sp``, clocked through sg13g2_buf_1 from an ideal pulse and loaded
 by four sg13g2_inv_1, with the same trials between 1.2 and 4.4 GHz in six steps (0.05 GHz).
 signoff extracts the kit's cells from their layout with capacitance only, and the library's
-cells with wire resistance as well. The figures come from the sign-off run at commit 9a30910, and the columns
-before from the first flip-flop at commit 46ed55f.
+cells with wire resistance as well. The figures come from the sign-off run of the clean-clone CI at
+commit 7d6d9a2, and the columns before from the first flip-flop at commit 46ed55f.
 
 ================================================  ========  ========  ========  ========
 figure                                            typ       slow      typ       slow
                                                   before    before    now       now
 ================================================  ========  ========  ========  ========
-DC output swing, least of both clock levels (mV)  299.8     286.2     312.0     312.6
-delay from CLK to Q, slower edge (ps)             151.8     208.5     304.3     406.9
-divide-by-2 rate (GHz)                            2.63      1.95      2.69      1.94
+DC output swing, least of both clock levels (mV)  299.8     286.2     313.2     314.8
+delay from CLK to Q, slower edge (ps)             151.8     208.5     288.3     394.2
+divide-by-2 rate (GHz)                            2.63      1.95      2.67      1.93
 sg13g2_dfrbp_1 divide-by-2 rate (GHz)                                 3.20      1.95
-ratio of the two rates                                                0.84      1.00
-supply current (uA)                                                   242.0     172.8
-supply current in units of I_B                                        3.02      3.03
-swing over 30 samples, least to greatest (mV)     274.5 to  254.1 to  287.1 to  284.3 to
-                                                  323.1     314.3     328.8     333.5
-standard deviation over 30 samples (mV)           11.9      14.5      10.8      12.4
+ratio of the two rates                                                0.83      0.99
+samples dividing, at 2.0 and 1.5 GHz                                  30 of 30  30 of 30
+supply current (uA)                                                   245.6     176.2
+supply current in units of I_B                                        3.07      3.09
+CLK input capacitance (fF)                                            8.67      8.15
+swing over 30 samples, least to greatest (mV)     274.5 to  254.1 to  285.4 to  283.0 to
+                                                  323.1     314.3     324.6     328.4
+standard deviation over 30 samples (mV)           11.9      14.5      9.4       10.4
 ================================================  ========  ========  ========  ========
 
-The divide-by-2 rate misses the 4 GHz of dff_toggle, and the flip-flop divides no faster than the
-kit's at slow and at 0.84 of its rate at typ. At the unit current the latch's output settles through
+The divide-by-2 rate misses the 4 GHz of dff_toggle, and the flip-flop divides at 0.99 of the
+kit's rate at slow and 0.83 of it at typ. At the unit current the latch's output settles through
 R_L = VDD/4 / I_B into its own devices and four cml_buf_x1 inputs, and every clock drive probed on
 the schematics, ideal clocks included, stays at or below 2.80 GHz at slow with the built stack
-before extraction takes 12 to 22% of it (the headroom page, which gives the three attempts). Under
-mismatch the rate at slow falls further, to 1.575 GHz in the worst of ten seeds (design review
-K1). The clock buffer was built for what it gives beside the rate. The latch steers 99.8% of its tail, its held swing under
-mismatch stays 45 mV or more above the floor, and the flip-flop's clock input is one cml_buf_x1
-pair, so that one cml_buf_x1 clocks four flip-flops. Four of the first flip-flops on one cml_buf_x1
-failed every trial at slow in the schematic probes, and four of these divide at 2.37 GHz. The
-delay from the flip-flop's CLK to Q doubles, since it now includes the clock buffer. That delay is
+before extraction takes 12 to 22% of it. The row is therefore recorded out of reach with three
+attempts, each on a page of its own ("dff_toggle, attempt 1" to "attempt 3"). Under mismatch the
+first clock buffer let the rate at slow fall to 1.575 GHz in the worst of ten seeds (design review
+K1), and every sample of the rebuilt one divides at 1.5 GHz. The clock buffer was built for what
+it gives beside the rate. The latch steers 99.8% of its tail and its held swing under mismatch
+stays 48 mV or more above the floor. Its pair was widened so that its own tail stays saturated,
+which makes the flip-flop's clock input about three cml_buf_x1 inputs. One cml_buf_x1 clocks
+seven extracted flip-flops at 1.5 GHz at slow and eight fail, and under mismatch several on one
+net can start late after the clock rests (the headroom page, section "Clock tree", and design
+review P11). The delay from the flip-flop's CLK to Q nearly doubles, since it now includes the
+clock buffer. That delay is
 common to every flip-flop of a counter, so it moves the outputs against the clock but not the
 paths between flip-flops.
 
 ``tests/test_dff_toggle_hand.py`` compares the divide-by-2 rate at typ with 1 / (2 t_d) of the latch
-alone, clocked by cml_clkbuf and loaded as in the flip-flop. t_d is 109.7 ps, so the hand rate is
-4.56 GHz, 1.69 times the rate of the sign-off run at commit 9a30910 and outside the test's bound of
+alone, clocked by cml_clkbuf and loaded as in the flip-flop. t_d is 109.8 ps, so the hand rate is
+4.55 GHz, 1.71 times the rate of the sign-off run at commit 7d6d9a2 and outside the test's bound of
 1.6. The test keeps it as an expected failure (pending ``handcheck:dff_toggle``). The hand rate
 leaves out the clock's edges, and with the first flip-flop, clocked at data levels, the ratio was
 1.48.

@@ -199,9 +199,9 @@ Most of a run's cost is Newton iterations on the whole bench, cml_bias included,
 each, and every run first spends 1.4 to 1.9 s reading the kit's models and expanding its netlist.
 The benches therefore follow these rules.
 
-- A DC figure is read from operating points, either a DC sweep of a select source (the buffer's
-  swing) or a transient whose step ngspice chooses, bounded at 0.3 ns, where only settled levels are
-  read. The held states of cml_latch and cml_dff start from an operating point whose ``.ic`` holds
+- A DC figure is read from operating points, either a DC sweep of a select source (the swing of
+  cml_buf_x1, and the levels and margins of cml_clkbuf) or a transient whose step ngspice chooses,
+  bounded at 0.3 ns, where only settled levels are read. The held states of cml_latch and cml_dff start from an operating point whose ``.ic`` holds
   Q at 1, and the latch keeps that state once the transient frees it. Four or five input edges
   then reach the other states, each read 1.95 ns after its last edge.
 - The two mismatch benches that carry cml_clkbuf bound their step at 0.1 ns, since at 0.3 ns the
@@ -211,9 +211,18 @@ The benches therefore follow these rules.
   converges directly, in 30 to 50 iterations for a latch sample, where gmin stepping took 300 to
   400.
 - A timing figure is read from one or two edges that start from the operating point, with the
-  step bounded at 5 ps for a delay and 10 ps for a duty cycle.
+  step bounded at 5 ps for a delay and 10 ps for a duty cycle. An input capacitance is the charge
+  into the pin over the rising and the falling edge of its driver, over the pin's swing on both,
+  taken from the same edges (cml_buf_x1 and cml_clkbuf) or from two clock edges of the held states
+  (cml_dff).
 - A search starts from a bracket derived from the delay that the same deck measures first, and
   runs a fixed count of bisection steps, one short transient each.
+- A divide-by-2 trial runs on the flip-flop whose held states the deck has just read. Resistors
+  set by the parameter divide feed Q_N back to D in place of the data driver, and the clock's
+  select source takes the trial's pulse, so the trial simulates one flip-flop and no circuit held
+  still. ``benches/cml_dff_mismatch.sp`` runs one such trial per sample after its swing, at
+  2.0 GHz at typ and 1.5 GHz at slow. signoff tells a deck its corner only by its supply, so the
+  bench takes the slow rate where VDD is below 1.14 V.
 
 ===========  =========================  ========  =======================  =====================
 bench        bracket                    steps     trial                    step bound
@@ -249,10 +258,9 @@ cml2cmos, toggle rate                      0.041       0.026
 Each resolution lies well inside the distance between its figure and its row's bound. A trial of
 cml2cmos runs ten periods because the converter's inner node takes several periods to settle to
 its mean level near the toggle rate: judged over its second to fourth periods, the search read
-5.0 GHz at typ against 4.3 GHz. The divider's trials keep the swing circuit of the same deck with
-its inputs held still, since a deck holds one netlist (pending ``ci:dff_divider_deck``).
+5.0 GHz at typ against 4.3 GHz.
 
-No MCML cell keeps to its budget yet (pending ``ci:cell_budget``). The 60 mismatch samples of a
+Of the MCML cells only cml_clkbuf keeps to its budget (pending ``ci:cell_budget``). The 60 mismatch samples of a
 cell spend 85 to 115 s reading their netlists before any analysis. The CPU times below are those
 of the decks of the sign-off run at commit 46ed55f, run again under ``/usr/bin/time`` six at a time
 with one core each, a probe outside the build. CI's table from the run folders reads higher on two
@@ -272,8 +280,14 @@ The latch and the flip-flop were rebuilt with the clock buffer after that run. I
 CI run at commit 222322f on eight cores, whose times run from each deck to its last log line while
 other runs share the cores, the MCML cells spent 354.5 s (cml_bias), 221.2 s (cml_buf_x1),
 273.8 s (cml_latch) and 751.4 s (cml_dff), of which the flip-flop's divider search took 378.3 s and
-the kit flip-flop's 15.3 s. cml_clkbuf has no bench of its own, since the latch and flip-flop
-benches measure it in place.
+the kit flip-flop's 15.3 s.
+
+cml_clkbuf has had a bench of its own since commit 7d6d9a2, and from that commit the divider's
+trials run on the bench's own flip-flop and the mismatch deck runs one trial per sample. In the
+clean-clone CI run at commit 7d6d9a2 on eight cores the MCML cells spent 285.2 s (cml_bias),
+315.8 s (cml_buf_x1), 99.1 s (cml_clkbuf), 345.5 s (cml_latch) and 1,985.1 s (cml_dff). Of
+cml_dff's, the divider search took 250.8 s, the kit flip-flop's 14.1 s and the mismatch deck
+1,720.2 s, 28.7 s a sample, since each sample runs its divider trial after its swing.
 
 cml2cmos is a row cell and has no budget of its own. The same five cells spent about 13,600 CPU
 seconds in ``make check`` at commit 60a6f64, against about 1,750 at commit 2332089 on two cores.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P10, C1 to C4 for cml2cmos and its routed block, and T1 to T7 for the cut in simulation time and the benches' numerics). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. Rows K1 to K8 are the cases of a fresh reader's review of the rebuilt flip-flop with its clock buffer, worked with simulations of the extracted netlists in a folder of the reader's own. That reader did not look at the layout, the Rust generators, the fast corner, cml_dffr, noise, jitter, IR drop or supply sweeps. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
+The plan of slicecount was reviewed once before design work began, and a second review of the same plan was made later from the plan and the specification alone, without simulation. One reader recomputed the budgets of the change that added mismatch rows and wire resistance by hand before it was built (rows M1 to M4). A fresh reader then worked cases against the bias it brought, once built, with simulations of the extracted netlists, and did not look at delay outside typ and slow, rail IR drop, noise or a whole latch (rows R1 to R11). The table holds one row for each fault of the first review (rows 1 to 11, numbered as found), one for each case of the second (rows S1 to S4), one for each case of the later reviews, and one for each weakness that the project's own checks and probes found (rows P1 to P11, C1 to C4 for cml2cmos and its routed block, and T1 to T7 for the cut in simulation time and the benches' numerics). Rows H1 to H5 are the cases of the review of the stack headroom change, which one reader worked by hand from the headroom page's fits and the measured figures, without simulation. Rows K1 to K8 are the cases of a fresh reader's review of the rebuilt flip-flop with its clock buffer, worked with simulations of the extracted netlists in a folder of the reader's own. That reader did not look at the layout, the Rust generators, the fast corner, cml_dffr, noise, jitter, IR drop or supply sweeps. Rows G1 to G5 are the cases of the review of the change that gave the clock buffer a tail row, added the rows of cml_buf_x2, cml_and2 and cml_xor2 and restated div10's targets, which one reader worked by hand from the headroom page, the data sheet and the pending list, without simulation. A row name such as buf_swing is the specification row of that name in ``signoff run signoff/cml.toml``, judged at typ and slow on the extracted netlist. A part that is not built yet, and a miss that is not fixed yet, has its row in signoff/pending under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +110,12 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - P5
      - cml_dff divides by two only up to 2.6 GHz at typ and 1.9 GHz at slow, against the 4 GHz of dff_toggle. The latch's stack must keep its tail 50 mV out of saturation on a VRFN whose V_DSAT is 274 mV at slow, which asks for sample, hold and clock devices four times the buffer's pair. In schematic probes at slow with five cml_buf_x1 inputs on Q, each sizing tried that kept 50 mV of tail margin had a transparent delay of 142 ps or more. The fastest latch that still held its state with D opposite Q took 122 ps, and kept 38 mV of tail margin and a held swing of 221 mV. The clock pair's gates, 9.6 um on each clock net of the flip-flop, also slow the cml_buf_x1 that drives CLK.
      - high
-     - The clock drive was studied (headroom page, rows H1 to H5). cml_dff now holds a cml_clkbuf whose clock swings about VDD/2, and the sample and hold pairs take three fingers. On the extracted netlists it divides at 2.69 GHz at typ and 1.94 GHz at slow, against 3.20 and 1.95 GHz of sg13g2_dfrbp_1 in the same run. Three attempts are recorded on the headroom page, and the row stays listed as ``cml:spec:dff_toggle``.
+     - The clock drive was studied (headroom page, rows H1 to H5). cml_dff now holds a cml_clkbuf whose clock swings 0.4 to 0.45 VDD, and the sample and hold pairs take three fingers. On the extracted netlists it divides at 2.67 GHz at typ and 1.93 GHz at slow, against 3.20 and 1.95 GHz of sg13g2_dfrbp_1 in the same run. Three attempts are recorded on pages of their own ("dff_toggle, attempt 1" to "attempt 3"), so the row carries ``out_of_reach`` and stays listed as ``cml:spec:dff_toggle``.
      - Rows dff_toggle and dff_kit_toggle at typ and slow, the probes of ``studies/clock_drive.py`` on the headroom page, and tests/test_dff_toggle_hand.py.
    * - P6
      - The held swing of cml_latch spreads under mismatch mostly through the cml_buf_x1 that drives CLK. With every device of the latch at its nominal value, 16 mismatch samples of the schematics at slow kept a standard deviation of 16.7 mV, of which cml_bias gave 9.5 mV and the clock driver most of the rest. The leak through the off clock device grows steeply as the clock's swing shrinks.
      - medium
-     - The latch's clock comes from cml_clkbuf, about VDD/2 below VDD at its low level, so the off clock device carries at most 0.2% of the tail. Over the 30 samples the latch's swing has a standard deviation of 10.6 and 11.5 mV at typ and slow, against 13.6 and 17.1 mV of the first latch, and its least is 284.7 and 275.6 mV.
+     - The latch's clock comes from cml_clkbuf, 0.4 to 0.45 VDD below VDD at its low level, so the off clock device carries at most 0.25% of the tail. Over the 30 samples the latch's swing has a standard deviation of 9.7 and 10.1 mV at typ and slow in the sign-off run at commit 7d6d9a2, against 13.6 and 17.1 mV of the first latch, and its least is 289.8 and 278.7 mV.
      - Rows latch_swing_mismatch and dff_swing_mismatch at typ and slow, and row latch_steer.
    * - P7
      - A hold pair of 1.8 um a side or less loses the held state at slow when D turns against Q, because the current that leaks through the sample pair then outweighs the hold pair's regeneration. Schematic probes of such latches gave negative held swings.
@@ -130,13 +130,18 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - P9
      - Four of the first flip-flops sharing one clock net fail to divide at slow at every rate down to 1.04 GHz in schematic probes, since their clock pairs put 38.4 um of gate on each clock net of the cml_buf_x1 that drives them. A counter built from them needs a clock buffer per flip-flop or a stronger one.
      - high
-     - cml_dff holds its own cml_clkbuf, so its clock input is one cml_buf_x1 pair. Four flip-flops on one cml_buf_x1 divide at 3.19 and 2.37 GHz in the same probes.
-     - The probes a444_four and b334_w6_four on the headroom page. div10's count bench, once div10 is built (pending ``div10:block``).
+     - cml_dff holds its own cml_clkbuf, whose first clock input was one cml_buf_x1 pair, and four such flip-flops on one cml_buf_x1 divided at 3.19 and 2.37 GHz in the same probes. With the pair widened for its tail (row G3) the clock input is 3.1 cml_buf_x1 inputs, four flip-flops on one cml_buf_x1 divide at 2.88 and 1.55 GHz, and seven extracted flip-flops on one cml_buf_x1 divide at 1.5 GHz at slow where eight do not (row P11).
+     - The probes a444_four, b334_w6_four and b334_p4f10_w7_four and the extracted clock tree on the headroom page. div10's count bench, once div10 is built (pending ``div10:block``).
    * - P10
      - The delay from cml_dff's CLK to Q now includes its clock buffer, 304.3 ps at typ and 406.9 ps at slow against 151.8 and 208.5 ps of the first flip-flop. These are first edges after the clock has stood still; with a running 1 GHz clock the reviewer measured 255 to 261 and 315 to 325 ps (row K3).
      - low
      - None. The clock buffer's delay is common to the flip-flops of a counter up to its spread under mismatch, 9.9 ps at typ and 15.3 ps at slow (row K7), so it enters the paths between them only as skew. It moves the outputs of div10 against its clock, which div10's Liberty will carry.
      - The delay printed by ``benches/cml_dff.sp``, and div10's Liberty once div10 is built.
+   * - P11
+     - The first clock edge after the clock rests is slow. At rest cml_clkbuf's outputs lie 0.45 VDD apart at slow and 0.4 VDD at typ, further apart than a running clock's, so the first clock pulse reaches the crossing late and holds it briefly, and the slave passes a half-swing state that takes several periods to resolve. With the widened pair and loads of 0.6 um, three of the 60 samples of dff_divides_mismatch started late and missed the trial, and the clock pulse of one of them crossed for about 120 ps of its 250 ps at typ. Several flip-flops on one cml_buf_x1 slow the edge further: over ten seeds at slow and 1.5 GHz, 1 of 20, 2 of 30 and 11 of 40 flip-flops missed the trial with two, three and four on the net, all but one by a late start. With the first clock buffer, two on one net lost a flip-flop in three of ten seeds.
+     - medium
+     - Loads of 0.7 um bring the rest swing from 644 to 497 mV at slow on the schematic, and all 60 samples of dff_divides_mismatch divide. A block clocks at most seven flip-flops from one cml_buf_x1 at slow. The late start with several flip-flops on one net is not fixed, and div10's count bench is to show its first clock edges. Listed as ``review:clock_tree`` and ``review:clkbuf_region``.
+     - Row dff_divides_mismatch, and ``python3 studies/clock_drive.py --tree`` on the headroom page, section "Clock tree".
    * - C1
      - The tail of cml2cmos has its gate on VDD instead of VRFN, so its current follows process, temperature and supply. Toggling at 1 GHz into four sg13g2_inv_1 it draws 141.9 uA at typ and 84.0 uA at slow, and its static power is 101.9 uW with A at 1 and 139.8 uW with A at 0 at typ, because the tail runs in triode and its current follows the pair's common-source node.
      - low
@@ -240,8 +245,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - T2
      - The divider's trials in ``benches/cml_dff.sp`` carry the swing circuit of the same deck, a second flip-flop with two drivers and four loads. Held still, it adds about 45% to the time of each trial, in a probe at typ that ran the trials on a deck without it.
      - low
-     - None yet. A deck holds one netlist, and signoff's command benches, which could run two decks, would bypass its reading of the deck. Listed as ``ci:dff_divider_deck``.
-     - ``.ci/spec_times`` in every CI run.
+     - A trial now runs on the bench's own flip-flop. Resistors set by the parameter divide feed Q_N back to D in place of the data driver, and the clock's select source takes the trial's pulse, so the deck holds one flip-flop and no circuit held still. On the same netlists the search gave 2.671 and 1.928 GHz where the deck with two flip-flops gave 2.671 and 1.929 GHz. ``benches/cml_dff_mismatch.sp`` runs its trial the same way.
+     - Row dff_toggle, and ``.ci/spec_times`` in every CI run.
    * - T3
      - cml_bias extracted with capacitance only would shed 1,088 of its 1,093 resistors, and each Newton iteration of a latch mismatch sample would take about a fifth less time. The same probe moved that sample's swing from 284.2 to 291.9 mV at typ, 2.7%, because the replica's rails carry 640 uA.
      - low
@@ -270,7 +275,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - H1
      - Two-finger stack devices at slow raise the data device's overdrive and the clock device's V_DS until the off clock device, at data levels, conducts. The steered share falls to 89 to 92% and the held swing with D opposite Q to 241 to 261 mV, which mismatch takes below 230 mV. A wider tail alone moves the rate from 2.09 to 2.11 GHz.
      - high
-     - The clock drive is the lever. The flip-flop holds a cml_clkbuf whose clock falls about VDD/2, so the off clock device stays off with three-finger sample and hold pairs. The latch steers 99.87 and 99.79% at typ and slow, its held swing is 308.4 and 302.6 mV, and its least over 30 samples 284.7 and 275.6 mV. The probe table of the headroom page gives the steer and the held swing beside every rate. Narrowed stacks with the clock at data levels (a334, a333) steer 95.2 and 94.8% at slow, and their least swings over 30 samples are 192.9 and 181.5 mV.
+     - The clock drive is the lever. The flip-flop holds a cml_clkbuf whose clock falls 0.4 to 0.45 VDD, so the off clock device stays off with three-finger sample and hold pairs. In the sign-off run at commit 7d6d9a2 the latch steers 99.87 and 99.76% at typ and slow, its held swing is 309.4 and 304.2 mV, and its least over 30 samples 289.8 and 278.7 mV. The probe table of the headroom page gives the steer and the held swing beside every rate. Narrowed stacks with the clock at data levels (a334, a333) steer 95.2 and 94.8% at slow, and their least swings over 30 samples are 192.9 and 181.5 mV.
      - Rows latch_steer, latch_swing, latch_swing_mismatch and dff_swing_mismatch at typ and slow, and the probes of ``studies/clock_drive.py`` on the headroom page.
    * - H2
      - A lower VRFN raises the unit current through cml_bias's fixed reference resistor, from 58.8 uA to 74 to 79 uA at slow, VRFP falls below the amplifier's range and buf_swing passes 350 mV. The mirrors gated by VRFN shrink to a third.
@@ -285,7 +290,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - H4
      - Flip-flops at 2 I_B put div10 at 28 tails, 2.24 mA at typ, and with cml_bias at least 2.55 mA against its 2.5 mA target.
      - medium
-     - Each latch stays at I_B. The clock buffer in each flip-flop is one tail more, so cml_dff draws 3.02 I_B at typ, and four flip-flops hold 12 of div10's tails where the first held 8. div10's current target is to be restated for these flip-flops before div10 is built (pending ``review:div10_current``). The counter's clock then needs no cml_buf_x2, since one cml_buf_x1 drives the clock inputs of four flip-flops (row P9).
+     - Each latch stays at I_B. The clock buffer in each flip-flop is one tail more, so cml_dff draws 3.07 I_B at typ, and four flip-flops hold 12 of div10's tails where the first held 8. div10's current target is to be restated for these flip-flops before div10 is built (pending ``review:div10_current``). One cml_buf_x1 clocks seven extracted flip-flops at 1.5 GHz at slow, but under mismatch flip-flops on a shared net can start late (rows P9, P11).
      - Row dff_supply_current at typ and slow, and pending ``review:div10_current``.
    * - H5
      - A cap of 300 CPU seconds per MCML cell would take the whole sign-off budget for ten cells, with nothing left for div10, the converters' Liberty, div10_top, cmos_mod10, the abutment array or the faults.
@@ -295,8 +300,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - K1
      - Under mismatch the flip-flop's divide-by-2 rate at slow falls below the nominal 1.94 GHz in every one of ten seeds, to 1.575 to 1.925 GHz (mean 1.81 GHz), in the reviewer's runs of the extracted cml_dff with Q_N fed back to D. With the clock buffer's own devices held at their nominal values, seed 8 goes from 1.575 to 1.925 GHz. The internal clock's rise delay less its fall delay spreads with a standard deviation of 29 ps at slow and 19 ps at typ over 20 seeds. No row measures the rate under mismatch.
      - high
-     - None yet. A row for the least divide-by-2 rate over the sign-off seeds at slow, or a cheaper one on the internal clock's duty cycle over 30 seeds, and a clock buffer sized for matching. Listed as ``review:dff_rate_mismatch``.
-     - The reviewer's runs (divide.py and divide_nomm.py, seeds 1 to 10 at slow, 0.025 GHz steps).
+     - Row dff_divides_mismatch runs one divide-by-2 trial per sample at 2.0 GHz at typ and 1.5 GHz at slow (row G4), and the clock buffer's pair now has 3.3 times its first gate area (row G3). All 60 samples divide in the sign-off run at commit 7d6d9a2.
+     - Row dff_divides_mismatch, and the reviewer's runs (divide.py and divide_nomm.py, seeds 1 to 10 at slow, 0.025 GHz steps).
    * - K2
      - div10's bit 0 is a divide-by-2, so with this flip-flop div10 cannot count at 2 GHz at slow: 1.94 GHz nominal and 1.575 GHz in the worst of ten seeds. With two cml_buf_x1 in the feedback loop, standing in for its and2 and xor2, the rate stays at 1.97 GHz at slow and 2.71 GHz at typ, so the flip-flop's clock path sets it. The first flip-flop gave 1.95 GHz.
      - high
@@ -305,8 +310,8 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - K3
      - cml_clkbuf works outside the region of its design. At its low level each load is 25 mV into saturation at slow and 34 mV at typ, and saturated at all 13 corners the reviewer ran. The buffer's tail margin is -6 mV at slow against the +23 mV of cml_buf_x1, and its pair is 15 mV from triode. Over 30 seeds at slow the tail margin spreads from -13.8 to +16.4 mV, the low level from 0.46 to 0.60 VDD, and the two outputs of one buffer differ by up to 150 mV at their low level. The low level settles slowly, so CLK to Q depends on the clock's history: 307 and 416 ps on the first edge after an idle clock at typ and slow, 255 to 261 and 315 to 325 ps with a running 1 GHz clock. No bench checks cml_clkbuf.
      - medium
-     - None yet. A load that stays in triode, for example a clock swing near VDD/3 (probe b334_w7), and a bench of cml_clkbuf with rows for its low level and for the margins of its tail, pair and loads over 30 seeds. Wider loads cost rate: with the extracted latch and a schematic clock buffer, loads of 0.65, 0.7 and 0.8 um give 2.09, 2.13 and 2.17 GHz at slow and 2.80, 2.88 and 2.91 GHz at typ, against 2.25 and 3.03 GHz with the built 0.6 um (``python3 studies/clock_drive.py x_latch x_latch_w65 x_latch_w7 x_latch_w8 --corner slow --corner typ`` at commit 8263c81). Listed as ``review:clkbuf_region``.
-     - The reviewer's runs (levels.py over 13 corners and 30 seeds at slow).
+     - The pair takes four fingers of 1/0.13 um a side and the loads 0.7/0.26 um (row G3). The tail keeps 118.5 mV at slow, and each load ends 1.4 mV inside triode at slow and 24.2 mV at typ at the low level, by ``benches/cml_clkbuf.sp`` in the sign-off run at commit 7d6d9a2. The low level at rest still lies 0.45 VDD below VDD at slow, far from a running clock's, so CLK to Q depends on the clock's history (row P11). Listed as ``review:clkbuf_region``.
+     - Rows clkbuf_tail_margin and clkbuf_load_triode at typ and slow, and the reviewer's runs (levels.py over 13 corners and 30 seeds at slow).
    * - K4
      - The clock swing of about VDD/2 holds only at low rates. Inside the flip-flop the internal clock swings 407 mV at 0.5 GHz, 226 mV at 1.5 GHz and 182 mV at 1.9 GHz at slow, with its low level at 0.75 VDD, against 195 mV from a cml_buf_x1 in its place. At its working rates the off clock device then conducts as with an MCML clock. A flip-flop of the same extracted tiles with a cml_buf_x1 inside divides at 2.09 and 2.87 GHz at slow and typ, against 1.94 and 2.98 GHz with cml_clkbuf.
      - medium
@@ -332,3 +337,28 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - low
      - The headroom and cells pages, rows P10 and pending ``cml:spec:dff_toggle`` were corrected.
      - Reading the pages against the run folders.
+   * - G1
+     - div10's first rate targets took the path into bit 3 as 720 ps at slow, with gates faster than cml_buf_x1. With the gates at their bound, the flip-flop's loss under mismatch (1/1.575 - 1/1.942 GHz, 120 ps) and Q0 loaded by its own D and three gate inputs, the path is about 1,000 to 1,050 ps, below the 1.2 GHz target at slow, and the gates at their bound alone give 1.44 GHz at typ against 1.6 GHz.
+     - high
+     - The targets follow from the locked gate bounds, the real load of Q0 and the loss under mismatch. With the gate bound at 150 ps after a probe of the gates, div10 is to count at 0.8 GHz at slow and 1.1 GHz at typ over the mismatch samples. A two-input multiplexer for bit 3 and a faster flip-flop are the levers.
+     - div10's count bench and rows, once div10 is built (pending ``div10:block``), on gates whose rows come with their own issues (pending ``cml_and2:cell`` and ``cml_xor2:cell``).
+   * - G2
+     - The 2.2 mA bound of div10 left out the buffers that the same change placed. With 19 counted tails and cml_bias at its floor of about 390 uA, div10 draws 2.55 mA, so the rail check would have run at a bound below div10's real current.
+     - high
+     - div10's bound is its netlist's tail count, fan-out and clock buffers included, times the measured I_B, plus the reduced cml_bias, about 2.3 mA at typ, and the rail check runs at that bound. cml_buf_x2 serves nets whose load exceeds four cml_buf_x1 inputs, such as div10's clock.
+     - The rail check over div10 and div10's current, once div10 is built (pending ``div10:rail_current`` and ``review:div10_current``), and cml_buf_x2 in its own issue (pending ``cml_buf_x2:cell``).
+   * - G3
+     - Every tail on VRFN has the same VDSAT, 274 mV at slow, so the tail node, one VGS of the pair below the input's high level, decides the margin. cml_clkbuf's clock swing drove its two-finger pair into triode, which needs more VGS, so its tail kept -6 mV at slow, and no choice of loads or swing with that pair reaches 50 mV.
+     - high
+     - The locked row clkbuf_tail_margin asks for 50 mV at the worst input state. cml_clkbuf's pair takes four fingers of 1/0.13 um a side, against two of 0.6/0.13 um, and its loads 0.7/0.26 um, so the conducting device's lower VGS lifts the tail node. The tail keeps 118.5 mV at slow and 259.9 mV at typ in the sign-off run at commit 7d6d9a2. The flip-flop's clock input grows from 1.1 to 3.1 cml_buf_x1 inputs (8.2 fF at slow), and the headroom page states the clock tree from it.
+     - Row clkbuf_tail_margin from ``benches/cml_clkbuf.sp`` at typ and slow, the probes of ``python3 studies/clock_drive.py --buffer`` on the headroom page, and row dff_clock_capacitance.
+   * - G4
+     - No row measured the flip-flop's rate under mismatch, which falls from 1.94 GHz to about 1.58 GHz at slow in the worst of ten seeds. The divider search costs about 189 CPU seconds a corner, so a search over 30 samples at two corners would cost about 11,350 s.
+     - high
+     - The locked row dff_divides_mismatch runs one divide-by-2 trial per sample, at 2.0 GHz at typ and 1.5 GHz at slow, in the deck and netlist read of dff_swing_mismatch, on the same flip-flop, and every sample must divide. A deck is told its corner only by its supply, so the bench takes 1.5 GHz where VDD is below 1.14 V. All 60 samples divide in the sign-off run at commit 7d6d9a2.
+     - Row dff_divides_mismatch at typ and slow, with ``.ci/spec_times`` for its cost.
+   * - G5
+     - The gate note sized only the lower pair. The latch probe with a four-finger lower pair and three-finger upper pairs steered 95.2% and held only 192.9 mV at slow over 30 samples, against 247.3 mV with four-finger upper pairs. Each gate input is then about four cml_buf_x1 inputs of load, and the xor2's A input about eight, which the rows at four cml_buf_x1 inputs of load do not show.
+     - medium
+     - The upper pairs take about four fingers, and the data sheet gives every input's capacitance in fF and in cml_buf_x1 inputs, so that a block sums its real loads. The rows keep the library's load of four cml_buf_x1 inputs. The input capacitance of cml_buf_x1, cml_clkbuf and cml_dff's CLK are stated rows from now on, and cml_buf_x1's agrees within 2% with the fanout's share of C_L in its hand check.
+     - The rows of cml_and2 and cml_xor2 in their own issues (pending ``cml_and2:cell`` and ``cml_xor2:cell``), rows buf_input_capacitance, clkbuf_input_capacitance and dff_clock_capacitance, and tests/test_hand_check.py.
