@@ -287,7 +287,10 @@ trials run on the bench's own flip-flop and the mismatch deck runs one trial per
 clean-clone CI run at commit 7d6d9a2 on eight cores the MCML cells spent 285.2 s (cml_bias),
 315.8 s (cml_buf_x1), 99.1 s (cml_clkbuf), 345.5 s (cml_latch) and 1,985.1 s (cml_dff). Of
 cml_dff's, the divider search took 250.8 s, the kit flip-flop's 14.1 s and the mismatch deck
-1,720.2 s, 28.7 s a sample, since each sample runs its divider trial after its swing.
+1,720.2 s, 28.7 s a sample, since each sample runs its divider trial after its swing. In the
+clean-clone CI run at commit efec1fd on two cores the same cells spent 229.3 s, 209.8 s, 49.0 s,
+254.6 s and 1,505.4 s, of which the flip-flop's mismatch deck took 1,276.6 s, and the whole run
+took 1,854.8 s.
 
 cml2cmos is a row cell and has no budget of its own. The same five cells spent about 13,600 CPU
 seconds in ``make check`` at commit 60a6f64, against about 1,750 at commit 2332089 on two cores.
