@@ -16,7 +16,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - At the slow corner with CLK and D both high, the conducting clock device of the three-high latch stack has V_DS of about 151 mV against a V_DSAT near 300 mV. The clock and data margins add up to 40 to 55 mV for every sizing tried, so no latch could hold 50 mV on all three levels.
      - high
      - The clock pair runs in triode as a switch by design. The rows bind the tail margin (50 mV), the margin of the conducting sample or hold device (50 mV) and the share of tail current the clock pair steers (90 %), and the least margin over the three levels is stated without a bound. The tail is sized for the stack, and V_DSAT is computed from node voltages because extracted devices are renumbered.
-     - Rows latch_tail_margin, latch_data_margin and latch_steer at typ and slow, row latch_headroom (stated), and the operating point of the stack by hand and simulated on the headroom page, with tests/test_headroom.py. Twelve hand figures differ by more than 20 mV and are listed as ``headroom:hand_figures``.
+     - Rows latch_tail_margin, latch_data_margin and latch_steer at typ and slow, row latch_headroom (stated), and the operating point of the stack by hand and simulated on the headroom page, with tests/test_headroom.py. Seventeen hand figures differ by more than 20 mV and are listed as ``headroom:hand_figures``.
    * - 2
      - A single-pole output keeps two thirds of its swing only up to about 0.21 / t_d, which is 2.7 GHz at the 80 ps delay bound, so a 6 GHz buffer toggle bound was out of reach. The hand check 1 / (2 t_d) gave 6.25 GHz at 80 ps and would have passed a cell that toggles at 2.2 GHz.
      - high
