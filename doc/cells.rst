@@ -254,18 +254,23 @@ The tile is 233.76 um wide (1767.2 um\ :sup:`2`, was 48.48 um). The replica's ei
 its left 49.92 um, then come the rppd resistors folded into five rows, one row of NMOS strips with
 the PMOS mirror over part of it, and the two MOS capacitors at the right end.
 
-==================================================  ==========  ==========
-figure                                              typ         slow
-==================================================  ==========  ==========
-replica swing, rep_off less rep (mV)                286.9       267.4
-start-up after a 10 ns ramp (ns)                    20.6        27.3
-overshoot after the ramp (%)                        0.29        0.04
-settling from the start of a 1 ms ramp (us)         994.5       995.9
-settling after VRFN is released from VSS (ns)       23.0        33.7
-start-up with 60 tiles and 300 fF per net (ns)      31.5        44.4
-overshoot with 60 tiles and 300 fF per net (%)      5.7         0.0
-supply current (uA)                                 1001.7      707.5
-==================================================  ==========  ==========
+=========================================================================================  ==========  ==========
+figure                                                                                     typ         slow
+=========================================================================================  ==========  ==========
+replica swing, rep_off less rep (mV)                                                       286.9       267.4
+start-up after a 10 ns ramp (ns)                                                           20.6        27.3
+overshoot after the ramp (%)                                                               0.29        0.04
+settling from the start of a 1 ms ramp (us)                                                994.5       995.9
+settling after VRFN is released from VSS (ns)                                              23.0        33.7
+start-up with 60 tiles and 300 fF per net (ns)                                             31.5        44.4
+dip below the final value after VRFP falls from its peak, 60 tiles and 300 fF per net (%)  5.7         0.0
+supply current (uA)                                                                        1001.7      707.5
+=========================================================================================  ==========  ==========
+
+With 60 tiles VRFP ends the 10 ns ramp above its final value, by 97% at typ and 199% at slow
+(design review R11), and comes within 2% of it by the start-up time. These two figures are
+``vrfp_ramp`` against ``vrfp_end`` in the log of ``benches/cml_bias_load.sp`` of the sign-off run
+at commit 17974f2.
 
 The supply current is five times the first design's 204 uA. The replica carries eight tail
 currents (640 uA at typ), the reference two, and the amplifier about 100 uA.

@@ -235,7 +235,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
    * - R11
      - The overshoot benches count only an excursion past the final value on the far side from where VRFP or VRFN stood at the end of the supply ramp. At typ VRFP stands 97% above its final value at 10 ns and falls to it from above, which they do not count.
      - low
-     - None. The rows read overshoot as a crossing of the final value, and the fall from above is bounded by the start-up rows, which wait until both voltages stay within 2%.
+     - The cells page and the about of row bias_load_overshoot name the 60-tile figure as the dip after VRFP's fall, and the page gives VRFP's height at the end of the ramp. The start-up rows bound the fall.
      - Rows bias_startup and bias_load_startup.
    * - T1
      - A bisection whose rate lies outside its bracket cannot measure it. Below the bracket it would report the bracket's lower end, which for a fast cell lies above the row's bound, so a cell that fails every trial could pass.
