@@ -233,7 +233,7 @@ The plan of slicecount was reviewed once before design work began, and a second 
      - None yet. It belongs to the supply sweep of the next release. Listed as ``review:supply_sweep``.
      - The reviewer's runs of the extracted netlists at lower supply.
    * - R11
-     - The overshoot benches count only an excursion past the final value on the far side from where VRFP or VRFN stood at the end of the supply ramp. At typ VRFP stands 97% above its final value at 10 ns and falls to it from above, which they do not count.
+     - The overshoot benches count only an excursion past the final value on the far side from where VRFP or VRFN stood at the end of the supply ramp. With 60 tiles at typ VRFP stands 97% above its final value at 10 ns and falls to it from above, which they do not count.
      - low
      - The cells page and the about of row bias_load_overshoot name the 60-tile figure as the dip after VRFP's fall, and the page gives VRFP's height at the end of the ramp. The start-up rows bound the fall.
      - Rows bias_startup and bias_load_startup.
